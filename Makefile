@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist sim test check-benches sweep-cc clean
+.PHONY: all netlist sim test check-benches sweep-cc crossings mismatch clean
 
 all: netlist
 
@@ -36,6 +36,12 @@ test: netlist check-benches
 
 sweep-cc: netlist
 	$(PYTHON) benches/sweep_cc.py
+
+crossings: netlist
+	$(PYTHON) benches/crossings.py
+
+mismatch: netlist
+	$(PYTHON) benches/mismatch.py
 
 clean:
 	rm -rf build spec

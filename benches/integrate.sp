@@ -5,30 +5,32 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 
 * clock: 4 fast cycles, 5 low-power cycles, 5 fast cycles; low at the start
-Vclk_fast1 clk_a 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u 4)
-Vclk_slow clk_b clk_a PULSE(0 {vdd} 4.5u 2n 2n 3.998u 8u 5)
-Vclk_fast2 clk_c clk_b PULSE(0 {vdd} 44.5u 2n 2n 498n 1u 5)
+* the first p1 edge waits 2 us: the mode latch may power up in low power, and the
+* op amp needs that long to recover from the release of .ic
+Vclk_fast1 clk_a 0 PULSE(0 {vdd} 2u 2n 2n 498n 1u 4)
+Vclk_slow clk_b clk_a PULSE(0 {vdd} 6u 2n 2n 3.998u 8u 5)
+Vclk_fast2 clk_c clk_b PULSE(0 {vdd} 46u 2n 2n 498n 1u 5)
 Rclk clk_c clk 200
 
 * mode falls just after the clock has slowed, and rises just after a
 * low-power p1 edge, so it is latched on the first 1 MHz edge 8 us later
-Vmode mode_src 0 PWL(0 {vdd} 4.52u {vdd} 4.522u 0 36.52u 0 36.522u {vdd})
+Vmode mode_src 0 PWL(0 {vdd} 6.02u {vdd} 6.022u 0 38.02u 0 38.022u {vdd})
 Rmode mode_src mode 200
 
 * vin changes in the transfer before each sample, vref in the sample
 * before each transfer
 Vvin vin_src 0 PWL(0 2.4
-+ 1.25u 2.4 1.26u 0 2.25u 0 2.26u 1.2 3.25u 1.2 3.26u 0
-+ 4.25u 0 4.26u 2.4 10.5u 2.4 10.51u 0 18.5u 0 18.51u 2.4
-+ 26.5u 2.4 26.51u 0 42.5u 0 42.51u 2.4
-+ 45.25u 2.4 45.26u 0 46.25u 0 46.26u 1.2 47.25u 1.2 47.26u 0
-+ 48.25u 0 48.26u 1.2)
++ 2.75u 2.4 2.76u 0 3.75u 0 3.76u 1.2 4.75u 1.2 4.76u 0
++ 5.75u 0 5.76u 2.4 12u 2.4 12.01u 0 20u 0 20.01u 2.4
++ 28u 2.4 28.01u 0 44u 0 44.01u 2.4
++ 46.75u 2.4 46.76u 0 47.75u 0 47.76u 1.2 48.75u 1.2 48.76u 0
++ 49.75u 0 49.76u 1.2)
 Rvin vin_src vin 1k
 Vvref vref_src 0 PWL(0 0
-+ 1.75u 0 1.76u 2.4 2.75u 2.4 2.76u 0 3.75u 0 3.76u 1.2
-+ 6.5u 1.2 6.51u 0 14.5u 0 14.51u 2.4 22.5u 2.4 22.51u 0
-+ 30.5u 0 30.51u 1.2 44.75u 1.2 44.76u 0
-+ 45.75u 0 45.76u 2.4 46.75u 2.4 46.76u 0 47.75u 0 47.76u 1.2)
++ 3.25u 0 3.26u 2.4 4.25u 2.4 4.26u 0 5.25u 0 5.26u 1.2
++ 8u 1.2 8.01u 0 16u 0 16.01u 2.4 24u 2.4 24.01u 0
++ 32u 0 32.01u 1.2 46.25u 1.2 46.26u 0
++ 47.25u 0 47.26u 2.4 48.25u 2.4 48.26u 0 49.25u 0 49.26u 1.2)
 Rvref vref_src vref 100
 Vvcm vcm_src 0 1.2
 Rvcm vcm_src vcm 100
@@ -46,10 +48,10 @@ Cload out 0 2p
 .control
 set num_threads=1
 save v(out)
-tran 2n 49.6u
+tran 2n 51.1u
 
 * out before the first transfer
-meas tran v0 find v(out) at=0.99u
+meas tran v0 find v(out) at=2.49u
 let v0 = v0
 if abs(v0 - 0.6) > 5m
   echo "error: out is $&v0 V before the first step, not 0.6 V"
@@ -57,7 +59,7 @@ if abs(v0 - 0.6) > 5m
 end
 
 * step error at the end of each transfer against (Cs/Cint)(vin - vref)
-compose tend values 1.5u 2.5u 3.5u 4.5u 12.5u 20.5u 28.5u 36.5u 44.5u 45.5u 46.5u 47.5u 48.5u 49.5u
+compose tend values 3u 4u 5u 6u 14u 22u 30u 38u 46u 47u 48u 49u 50u 51u
 compose ideal values 1.2 (-1.2) 0.6 (-0.6) 1.2 (-1.2) 1.2 (-0.6) (-0.6) 1.2 (-1.2) 0.6 (-0.6) 0
 let vprev = v0
 let worst = 0

@@ -32,7 +32,7 @@ Cload out 0 2p
 
 .control
 set num_threads=1
-save v(out) i(vdd)
+save v(out) i(vdd) v(xdut.xota.xfc.fh) v(xdut.xota.xfc.fg)
 
 * normal period
 tran 1n 3.01u 0 1n
@@ -44,6 +44,21 @@ if abs(vpre - 0.6) > 5m
 end
 meas tran vend find v(out) at=3.0u
 meas tran idd avg i(vdd) from=2.0u to=3.0u
+
+* largest move of either fold node in the first transfer, from its level before the step
+meas tran fh0 find v(xdut.xota.xfc.fh) at=2.49u
+meas tran fhhi max v(xdut.xota.xfc.fh) from=2.5u to=3.0u
+meas tran fhlo min v(xdut.xota.xfc.fh) from=2.5u to=3.0u
+meas tran fg0 find v(xdut.xota.xfc.fg) at=2.49u
+meas tran fghi max v(xdut.xota.xfc.fg) from=2.5u to=3.0u
+meas tran fglo min v(xdut.xota.xfc.fg) from=2.5u to=3.0u
+let fold = abs(fhhi - fh0)
+foreach move abs(fhlo-fh0) abs(fghi-fg0) abs(fglo-fg0)
+  let this = $move
+  if this > fold
+    let fold = this
+  end
+end
 
 * transfer 8 times longer for the settled value
 alterparam tp2=4u
@@ -76,9 +91,11 @@ let err = 100 * abs(tran1.vend - vsettled) / 1.2
 let tsettle = (texit - 2.5u) * 1e9
 let ring_ratio = ring / band
 let idd_ua = -tran1.idd * 1e6
+let fold_mv = 1000 * tran1.fold
 echo "err_pct = $&err"
 echo "tsettle_ns = $&tsettle"
 echo "ring_ratio = $&ring_ratio"
 echo "idd_ua = $&idd_ua"
+echo "fold_move_mv = $&fold_mv"
 .endc
 .end

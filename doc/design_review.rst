@@ -115,3 +115,114 @@ still to come, the entry says so and the item stands in ``signoff/pending``.
        with the next edge. Five fast cycles follow, starting with a 1.2 V step,
        and count in ``worst_err_pct``.
      - integrate bench (rows function_tt, function)
+
+Review of the first circuit
+---------------------------
+
+The whole integrator on transistors was then read once more: every leaf netlist, every bench, the
+fast settling waveform at tt with the fold nodes, a clean-clone CI run, the crossings on a scratch
+configuration and a 300-sample offset run. The entries below come from that reading, and each
+names the run that now covers it. Figures are from the sign-off run of the README unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The four corners missed the least phase margin. At ff, 2.7 V, 125 C
+       with bcs passives the hold phase read 46.2 deg (fast) and 47.5 deg
+       (low power). The bcs capacitors raise crossover, and the hot output
+       devices' 1/gm grows past the bcs rppd, so each Miller branch lost
+       its left-half-plane zero.
+     - serious
+     - ff_hot is a fifth corner. Rz is now about twice 1/gm of its output
+       device at tt in both modes, so the zero stays in the left half-plane
+       at ff_hot, and the vbnc diode is wider so that the NMOS cascodes
+       stay out of triode there. Cc was swept again on five corners, and
+       ff_hot now reads 50.7 deg (fast) and 53.5 deg (low power) in hold.
+     - rows pm_fast and pm_lp at ff_hot; ``make sweep-cc``
+   * - R14
+     - The offset rows could flip with no design change (2.69 mV over 30
+       samples against 3 mV). The 300-sample run gave 2.55 mV. A sensitivity
+       run showed the largest term to be the input pair's length: 3 nm of
+       L moves Vt by about 1 mV at L = 0.5 um, so the pair alone gave 2.3 mV.
+     - serious
+     - Input devices 36/0.7 with 4 fingers (same 25 um2 of gate as 50/0.5,
+       so the mode-change step does not grow), sinks and top sources with
+       long channels and about 300 to 800 um2 each. The 300-sample sigma
+       at tt is now 1.86 mV (fast) and 1.81 mV (low power).
+     - ``make mismatch`` (``doc/mismatch.csv``); rows offset_fast, offset_lp
+   * - R15
+     - A folded branch cut off while the pair slewed. Each sink carried
+       about the whole tail, and the fh fold node moved by 844 mV in the
+       fast step at tt.
+     - moderate
+     - Sinks carry 1.5 times the tail in both modes, with 6 um channels.
+       The fold nodes now move by 117 to 159 mV in the fast step and
+       237 to 300 mV in the low-power step at the five corners.
+     - ``fold_move_mv`` of settle_fast and settle_lp (no row); the model's
+       own cover is still to come (rows model_fast, model_lp)
+   * - R16
+     - The model cannot read operating points on the extracted ota, because
+       extraction renumbers devices.
+     - serious
+     - Every model parameter comes from node voltages and currents of the
+       netlist that is compared, and gp, gn, hp and hn are labelled in the
+       ota's top cell.
+     - still to come with the model and the drawn ota (rows model_fast,
+       model_lp)
+   * - R17
+     - The 70 % ring rule held at tt alone. Away from tt a ring peak that
+       crosses the band moves the last exit by half a ring period.
+     - serious
+     - The sweep runs the settle benches at tt, ss_hot and ss_cold and keeps
+       only sizes whose next ring peak is at most 70 % of the band at all
+       three.
+     - ``make sweep-cc``; the model bench's own ring ratios are still to come
+   * - R18
+     - Table I of "Amplifier slew rate and frequency dependent gain effects
+       in switched-capacitor circuits" (Application example) cannot be met with the last
+       exit, and the stored text of its eq. 23 and 26 has errors.
+     - moderate
+     - The model computes the paper's figures with the corrected equations
+       and keeps the last exit as the product figure.
+     - still to come with the model tests
+   * - R19
+     - The planted circuit fault first planned, the fast-mode Rz switch on
+       the wrong phase, costs about 4 deg and escapes the rows.
+     - serious
+     - C1 returned to vss instead of out is planted. It costs 17 to 21 deg
+       in low power at every corner, and fails pm_fast as well.
+     - ``[[fault]]`` on row pm_lp (``tests/faults/miller_c1_to_vss.patch``)
+   * - R20
+     - The kit's LU.b check passes a long N+ area that reaches past 20 um
+       from a tie.
+     - moderate
+     - A short script of our own measures the rule's text on the drawn ota.
+     - still to come with the drawn ota
+   * - R21
+     - An input device of 5 fingers cannot be drawn common-centroid.
+     - moderate
+     - Each input device has 4 fingers of 9 um (36/0.7 in all).
+     - the netlists; LVS of the drawn ota is still to come
+   * - R22
+     - A mode change moves out once by 1.5 to 2 mV, so the first transfer
+       after a change reads up to about 0.2 % against 0.02 % elsewhere.
+     - minor
+     - The input devices keep 25 um2 of gate. The datasheet will state the
+       step with the mode-change rule.
+     - integrate bench (rows function_tt, function); the datasheet is still
+       to come
+   * - R23
+     - The second piece of work as first drafted held more than one step.
+     - serious
+     - Split into the closure of corners and mismatch on the schematic (with
+       the circuit fault), the drawing and extraction (with the layout
+       fault), then the model and datasheet.
+     - the order of the work

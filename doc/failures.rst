@@ -76,6 +76,13 @@ low end of the window at ff_cold. Its injection there was at most 0.14 fC,
 under the 1.2 fC budget, so the unit stands for now. The integrate bench
 prints ``inj_step_pct`` at every corner to watch it.
 
+S2 was kept as it is, and the 10 to 20 kohm window no longer stands as a
+requirement of its own. What the window was for is the injection budget of
+0.05 % of the step, and ``inj_step_pct`` stays inside it at the five corners
+(largest 0.041 % at ff_hot, -0.034 % at ff_cold, in the sign-off run of the
+README) and at the three crossings (largest -0.036 % at ss_hot_hv, in
+``doc/crossings.csv``).
+
 Switch element open in the loop test's AC run
 ----------------------------------------------
 
@@ -107,3 +114,84 @@ follows the ramp back to the end of the normal transfer, measured between
 the middle and the end of the stretched one, and the band follows the same
 line. With the Miller network of that time, the same corner then gave
 847 ns and under 0.0001 %.
+
+Hold-phase margin at ff_hot
+---------------------------
+
+The fifth corner (ff, 2.7 V, 125 C, bcs passives) read 46.2 deg (fast) and
+47.5 deg (low power) in the hold phase on the first circuit, against 50 deg in
+the budget. Three things add up there. The bcs capacitors lower Cc, so
+crossover moves up. The hot output devices lose gm, so 1/gm2 grows, while the
+bcs rppd shrinks, so Rz of each branch fell to about 1/gm of its device and
+the Miller zero left the left half-plane. The NMOS cascodes also sat at the
+edge of triode (0.174 V across them against a VDS,sat of 0.176 V). Raising
+Rz alone in fast mode to 1.8 times its value bought 5 deg at every corner but
+left ff_hot 8 deg under tt, so the corner gap is the capacitors' and is paid
+with Cc. Rz is now about twice 1/gm of its output device at tt in both modes,
+the vbnc diode is wider (1.3/20) so the cascodes keep 0.05 V at ff_hot, and
+Cc was swept again on five corners.
+
+Offset set by the input devices' length
+---------------------------------------
+
+The 300-sample offset run of the first circuit gave 2.55 mV (fast) at tt,
+where hand sums over the kit's Vt mismatch gave 1.7 mV. A run that moved
+one device at a time showed the missing part: the kit draws L of every device
+with 3 nm sigma, and at L = 0.5 um 3 nm of L moves the input device's Vt by
+about 1 mV through the short-channel roll-off. That alone put the pair at
+2.3 mV, so no change of the sinks and top sources could reach the 2 mV
+budget with the 50/0.5 pair. The same run gave 0.66 mV for 3 nm at L = 0.7
+and 0.37 mV at L = 1.
+
+Wider pair brought the mode-change step back
+--------------------------------------------
+
+A 50/1 pair (50 um2 of gate) cut the pair's offset to 1.04 mV, but the first
+fast transfer after the change back from low power read 0.345 % in the
+integrate bench at tt, over the 0.25 % limit, because twice the gate charge
+moves when the tail current changes. The input devices are now 36/0.7, with
+the 25 um2 of gate that 50/0.5 had, and the same step reads 0.182 %.
+
+Fold node moves in slewing
+--------------------------
+
+With each sink at about the whole tail, the fh fold node moved by 844 mV in
+the fast step at tt (settle_fast, ``fold_move_mv``, run on the first circuit
+with today's bench), because the slewing pair left the sink short of current
+and the cascode cut off. The sinks now carry 1.5 times the tail and the same
+figure reads 143 mV. Larger sinks then asked for more top-source
+current (the tail's worth per side), so the floating class-AB sources went
+from 3 to 5 fingers to keep their share and the output quiescent current.
+
+Low-power current with the larger sinks
+---------------------------------------
+
+Sinks at 1.5 times the tail raised the folded stage's current by half. In
+fast mode the tail went from 24 to 20 units to stay under 120 uA, but low
+power would have reached about 22 uA against 20.8 uA. The low-power ratio of
+the bias mirrors is now 1/7 (30 more units on the vbn diode), which gives
+20.0 uA at tt. Rz in low power follows the output devices' lower gm.
+
+Integrate bench start at ss_cold and ff_hot
+-------------------------------------------
+
+With the low-power tail down to 3 uA, the integrate bench stopped at its
+pre-step check at ss_cold and ff_hot (out at 0.43 V and 0.42 V) and at the
+crossing ss_cold_bcs (0.47 V). It is the start seen earlier in the settle
+benches: the mode latch powers up in low power, the op amp's inner nodes
+start at a rail after the release of ``.ic``, and the first p1 edge at
+0.5 us came before the slow low-power stage had pulled ``vg`` back. Every
+time of the bench's stimulus now comes 1.5 us later, so the first p1 edge is
+at 2 us as in the settle benches, and the bench's tests moved with it.
+
+The two Cc sweeps alternating
+-----------------------------
+
+C2 and C4 are held at the rails in low power, so the fast-mode extra loads
+``out`` in low power too. With 50 fF there, the low-power sweep chose 700 fF
+per branch (ring 0.68 of the band at ss_cold). With 700 fF in C1 and C3 the
+fast-mode sweep chose 100 fF, and with that load 700 fF rang to 0.79 at
+ss_cold, so the low-power sweep went back to 750 fF, where the fast-mode
+sweep chooses 50 fF again. The design takes 750 fF and 50 fF, which both
+sweeps allow, with the low-power ring at 0.27 of the band at ss_cold rather
+than on the edge of a notch.

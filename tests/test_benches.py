@@ -57,7 +57,7 @@ def case(name):
 
 
 class IntegrateTest(unittest.TestCase):
-    ends = [1.5, 2.5, 3.5, 4.5, 12.5, 20.5, 28.5, 36.5, 44.5, 45.5, 46.5, 47.5, 48.5, 49.5]
+    ends = [3.0, 4.0, 5.0, 6.0, 14.0, 22.0, 30.0, 38.0, 46.0, 47.0, 48.0, 49.0, 50.0, 51.0]
     ideal = [1.2, -1.2, 0.6, -0.6, 1.2, -1.2, 1.2, -0.6, -0.6, 1.2, -1.2, 0.6, -0.6, 0.0]
 
     def circuit(self, errors, start=0.6):
@@ -65,12 +65,12 @@ class IntegrateTest(unittest.TestCase):
         points = [(0.0, start)]
         level = start
         for k, end in enumerate(self.ends):
-            window = 0.5 if end <= 4.5 or end >= 45.5 else 4.0
+            window = 0.5 if end <= 6.0 or end >= 47.0 else 4.0
             begin = end - window
             points.append((begin, level))
             level += self.ideal[k] + errors.get(k, 0.0)
             points.append((begin + 0.01, level))
-        points.append((49.6, level))
+        points.append((51.1, level))
         pwl = " ".join(f"{t:.3f}u {v:.6f}" for t, v in points)
         return f".param vdd=3.3\nVdd vdd 0 {{vdd}}\nVout out 0 PWL({pwl})\n"
 
@@ -106,18 +106,33 @@ class SettleTest(unittest.TestCase):
 
     def single_pole(self, bench, tau):
         window = self.timing[bench]["tend"] - self.timing[bench]["tstart"]
-        figures = run(bench, case("settle_single_pole.cir"), self.params(bench, tau=tau))
+        figures = run(bench, case("settle_single_pole.cir"),
+                      self.params(bench, tau=tau, fhmove=0.0, fgmove=0.0))
         self.assertAlmostEqual(figures["err_pct"], 100 * math.exp(-window / tau), delta=0.002)
         self.assertAlmostEqual(figures["tsettle_ns"], tau * math.log(1000) * 1e9,
                                delta=0.005 * tau * 1e9)
         self.assertAlmostEqual(figures["idd_ua"], 100.0, delta=0.1)
         self.assertLess(figures["ring_ratio"], 0.01)
+        self.assertLess(figures["fold_move_mv"], 1.0)
 
     def test_single_pole_fast(self):
         self.single_pole("settle_fast", 70e-9)
 
     def test_single_pole_lp(self):
         self.single_pole("settle_lp", 560e-9)
+
+    def fold_move(self, bench):
+        """The larger move of the two fold nodes, up or down, in either order."""
+        for fh, fg in ((0.4, -0.25), (-0.25, 0.4), (-0.4, 0.25), (0.25, -0.4)):
+            figures = run(bench, case("settle_single_pole.cir"),
+                          self.params(bench, tau=70e-9, fhmove=fh, fgmove=fg))
+            self.assertAlmostEqual(figures["fold_move_mv"], 400.0, delta=8.0)
+
+    def test_fold_move_fast(self):
+        self.fold_move("settle_fast")
+
+    def test_fold_move_lp(self):
+        self.fold_move("settle_lp")
 
     def leak_ramp(self, bench, tau, slope):
         """The ramp is taken out: a single pole's error and time, whatever the slope's sign."""

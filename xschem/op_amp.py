@@ -89,24 +89,26 @@ def write_sym(cell, ports):
 # sizes in um; currents in notes are fast / low-power mode at tt
 P = dict(
     # bias_dist
-    nunit_w=3, nunit_l=3,            # NMOS mirror unit, 1 uA fast
+    nunit_w=4, nunit_l=6,            # NMOS mirror unit, 1 uA fast; long for the sinks' offset
     punit_w=4, punit_l=1,            # PMOS mirror unit, 1 uA fast
     bpc_w=1.3, bpc_l=12, bpcx_w=1.3,     # vbpc diode, extra part joins in fast mode
-    bnc_w=1, bnc_l=20, bncx_w=0.8,    # vbnc diode, extra part joins in fast mode
+    bnc_w=1.3, bnc_l=20, bncx_w=1.05,    # vbnc diode, extra part joins in fast mode
+    lp_units=30,                     # joins the vbn diode in low power
     # fc_stage
-    in_w=50, in_l=0.5, in_ng=5,
-    top_w=40, top_l=1.2, top_ng=4,
-    pc_w=40, pc_l=1, pc_ng=4,
-    nc_w=24, nc_l=1, nc_ng=3,
-    sink_units=26,
+    in_w=36, in_l=0.7, in_ng=4,
+    tail_units=20,
+    top_w=96, top_l=3, top_ng=8,
+    pc_w=64, pc_l=1, pc_ng=8,
+    nc_w=60, nc_l=1, nc_ng=6,
+    sink_units=32,
     # ab_output
     op_w=4.8, op_l=0.6, op_ng=10,    # per finger for output PMOS; replica = 1 finger
     on_w=1.6, on_l=0.6, on_ng=10,
-    abp_w=4, abp_l=1, abp_ng=3,      # per finger; replica = 1 finger
-    abn_w=2, abn_l=1, abn_ng=3,
+    abp_w=4, abp_l=1, abp_ng=5,      # per finger; replica = 1 finger
+    abn_w=2, abn_l=1, abn_ng=5,
     # miller_net
-    rap_l=11.3, rbp_l=29.5, ran_l=9, rbn_l=24, r_w=1,
-    cca=22.31, ccb=9.95,   # from make sweep-cc (settle at tt, loop at the four corners, schematic)
+    rap_l=26, rbp_l=70, ran_l=22, rbn_l=58, r_w=1,
+    cca=22.31, ccb=5.72,   # from make sweep-cc (settle at tt, ss_hot, ss_cold, loop at the five corners, schematic)
     swp_w=20, swp_l=0.4, swn_w=6, swn_l=0.45,
     czp_w=2, czn_w=1,
 )
@@ -123,25 +125,25 @@ def bias_dist():
              ('vbp', 'out'), ('vbpc', 'out'), ('vbn', 'out'), ('vbnc', 'out'), ('vabp', 'out'), ('vabn', 'out')]
     d = [
         mos('n', 'M1', 'ibias', 'ibias', 'vbn', 'vss', nw, nl, 1, 'diode on top of M2 gives ibias its own pin'),
-        mos('n', 'M2', 'vbn', 'vbn', 'vss', 'vss', 5 * nw, nl, 5, 'vbn diode: 5 units of 3/3, 1 uA each in fast mode'),
-        mos('n', 'M3', 'refx', 'vbn', 'vss', 'vss', 25 * nw, nl, 25, '25 more units in low power: every mirror drops to 1/6'),
-        mos('n', 'M4', 'vbn', 'modeqb', 'refx', 'vss', 2, 0.45, 1, 'low-power switch, under 10 mV drop at 4.2 uA'),
-        mos('n', 'M5', 'vbp', 'vbn', 'vss', 'vss', 3 * nw, nl, 3, '3 units: 3.2 / 0.55 uA into the vbp diode'),
-        mos('p', 'M6', 'vbp', 'vbp', 'vdd', 'vdd', 3 * pw, pl, 3, 'vbp diode: 3 units of 4/1, the tail has 24'),
+        mos('n', 'M2', 'vbn', 'vbn', 'vss', 'vss', 5 * nw, nl, 5, 'vbn diode: 5 units of 4/6, 1 uA each in fast mode'),
+        mos('n', 'M3', 'refx', 'vbn', 'vss', 'vss', P['lp_units'] * nw, nl, P['lp_units'], '30 more units in low power: every mirror drops to 1/7'),
+        mos('n', 'M4', 'vbn', 'modeqb', 'refx', 'vss', 2, 0.45, 1, 'low-power switch, under 10 mV drop at 4.3 uA'),
+        mos('n', 'M5', 'vbp', 'vbn', 'vss', 'vss', 3 * nw, nl, 3, '3 units: 3.1 / 0.45 uA into the vbp diode'),
+        mos('p', 'M6', 'vbp', 'vbp', 'vdd', 'vdd', 3 * pw, pl, 3, 'vbp diode: 3 units of 4/1, the tail has 20'),
         mos('n', 'M7', 'vbpc', 'vbn', 'vss', 'vss', nw, nl, 1, '1 unit of vbn feeds the vbpc diode'),
         mos('p', 'M8', 'vbpc', 'vbpc', 'vdd', 'vdd', p['bpc_w'], p['bpc_l'], 1, 'long diode: top sources keep 0.12 V over VDS,sat at every corner'),
         mos('p', 'M17', 'bpcx', 'vbpc', 'vdd', 'vdd', p['bpcx_w'], p['bpc_l'], 1, 'joins M8 in fast mode, so vbpc moves less between modes'),
         mos('p', 'M18', 'vbpc', 'modeqb', 'bpcx', 'vdd', 1, 0.4, 1, 'fast-mode switch for M17'),
         mos('p', 'M9', 'vbnc', 'vbp', 'vdd', 'vdd', pw, pl, 1, '1 unit of vbp feeds the vbnc diode'),
-        mos('n', 'M10', 'vbnc', 'vbnc', 'vss', 'vss', p['bnc_w'], p['bnc_l'], 1, 'long diode: sinks keep 0.1 V over VDS,sat at every corner'),
+        mos('n', 'M10', 'vbnc', 'vbnc', 'vss', 'vss', p['bnc_w'], p['bnc_l'], 1, 'long diode: fold nodes 0.27 to 0.34 V, sinks keep 0.1 V over VDS,sat, cascodes 0.05 V at ff_hot'),
         mos('n', 'M19', 'bncx', 'vbnc', 'vss', 'vss', p['bncx_w'], p['bnc_l'], 1, 'joins M10 in fast mode, so vbnc moves less between modes'),
         mos('n', 'M20', 'vbnc', 'modeq', 'bncx', 'vss', 1, 0.45, 1, 'fast-mode switch for M19'),
-        mos('p', 'M11', 'vabn', 'vbp', 'vdd', 'vdd', 2 * pw, pl, 2, '2 units of vbp: 2 / 0.33 uA into the vabn stack'),
-        mos('n', 'M12', 'vabn', 'vabn', 'sn', 'vss', p['abn_w'], p['abn_l'], 1, 'one finger of the floating NMOS (3 in ab_output)'),
-        mos('n', 'M13', 'sn', 'sn', 'vss', 'vss', p['on_w'], p['on_l'], 1, 'one finger of the output NMOS (10): Iq about 10 x 2 uA'),
-        mos('p', 'M14', 'sp', 'sp', 'vdd', 'vdd', p['op_w'], p['op_l'], 1, 'one finger of the output PMOS (10): Iq about 10 x 2 uA'),
-        mos('p', 'M15', 'vabp', 'vabp', 'sp', 'vdd', p['abp_w'], p['abp_l'], 1, 'one finger of the floating PMOS (3 in ab_output)'),
-        mos('n', 'M16', 'vabp', 'vbn', 'vss', 'vss', 2 * nw, nl, 2, '2 units of vbn: 2 / 0.33 uA out of the vabp stack'),
+        mos('p', 'M11', 'vabn', 'vbp', 'vdd', 'vdd', 2 * pw, pl, 2, '2 units of vbp: 2.1 / 0.3 uA into the vabn stack'),
+        mos('n', 'M12', 'vabn', 'vabn', 'sn', 'vss', p['abn_w'], p['abn_l'], 1, 'one finger of the floating NMOS (5 in ab_output)'),
+        mos('n', 'M13', 'sn', 'sn', 'vss', 'vss', p['on_w'], p['on_l'], 1, 'one finger of the output NMOS (10): Iq about 10 x 2.1 uA'),
+        mos('p', 'M14', 'sp', 'sp', 'vdd', 'vdd', p['op_w'], p['op_l'], 1, 'one finger of the output PMOS (10): Iq about 10 x 2.1 uA'),
+        mos('p', 'M15', 'vabp', 'vabp', 'sp', 'vdd', p['abp_w'], p['abp_l'], 1, 'one finger of the floating PMOS (5 in ab_output)'),
+        mos('n', 'M16', 'vabp', 'vbn', 'vss', 'vss', 2 * nw, nl, 2, '2 units of vbn: 2 / 0.29 uA out of the vabp stack'),
     ]
     return 'bias_dist', ports, d
 
@@ -151,16 +153,16 @@ def fc_stage():
     ports = [('vdd', 'inout'), ('vss', 'inout'), ('inp', 'in'), ('inn', 'in'), ('gp', 'out'), ('gn', 'out'),
              ('hp', 'out'), ('hn', 'out'), ('vbp', 'in'), ('vbpc', 'in'), ('vbn', 'in'), ('vbnc', 'in')]
     d = [
-        mos('p', 'M1', 'tail', 'vbp', 'vdd', 'vdd', 24 * P['punit_w'], P['punit_l'], 24, 'tail: 24 units of vbp, 25.7 / 4.4 uA, no cascode (0.5 V left at ss_cold)'),
-        mos('p', 'M2', 'fg', 'inp', 'tail', 'vdd', p['in_w'], p['in_l'], p['in_ng'], 'input 50/0.5, body on vdd: little gate charge moves when the mode changes the tail'),
-        mos('p', 'M3', 'fh', 'inn', 'tail', 'vdd', p['in_w'], p['in_l'], p['in_ng'], 'input: matched to M2, common-centroid'),
-        mos('p', 'M4', 'th', 'hp', 'vdd', 'vdd', p['top_w'], p['top_l'], p['top_ng'], 'top source 40/1.2: gm/Id 10.5, 48 um2 for offset, gate matches gp level'),
+        mos('p', 'M1', 'tail', 'vbp', 'vdd', 'vdd', P['tail_units'] * P['punit_w'], P['punit_l'], P['tail_units'], 'tail: 20 units of vbp, 20.5 / 3.0 uA, no cascode'),
+        mos('p', 'M2', 'fg', 'inp', 'tail', 'vdd', p['in_w'], p['in_l'], p['in_ng'], 'input 36/0.7, 4 fingers: L past the Vt roll-off for offset, 25 um2 of gate as 50/0.5 had, so the mode step stays'),
+        mos('p', 'M3', 'fh', 'inn', 'tail', 'vdd', p['in_w'], p['in_l'], p['in_ng'], 'input: matched to M2, common-centroid, body on vdd'),
+        mos('p', 'M4', 'th', 'hp', 'vdd', 'vdd', p['top_w'], p['top_l'], p['top_ng'], 'top source 96/3: carries the tail, gm/Id 8.2, 288 um2 for offset'),
         mos('p', 'M5', 'tg', 'hp', 'vdd', 'vdd', p['top_w'], p['top_l'], p['top_ng'], 'top source: mirror of M4'),
-        mos('p', 'M6', 'hp', 'vbpc', 'th', 'vdd', p['pc_w'], p['pc_l'], p['pc_ng'], 'cascode 40/1: gm/Id 11, small VDS,sat for gp headroom at ss_hot'),
+        mos('p', 'M6', 'hp', 'vbpc', 'th', 'vdd', p['pc_w'], p['pc_l'], p['pc_ng'], 'cascode 64/1: gm/Id 11 at 21 uA, small VDS,sat for gp headroom at ff_hot'),
         mos('p', 'M7', 'gp', 'vbpc', 'tg', 'vdd', p['pc_w'], p['pc_l'], p['pc_ng'], 'cascode: matched to M6'),
-        mos('n', 'M8', 'hn', 'vbnc', 'fh', 'vss', p['nc_w'], p['nc_l'], p['nc_ng'], 'cascode 24/1: gm/Id 14.6 at 12.5 uA, small VDS,sat'),
+        mos('n', 'M8', 'hn', 'vbnc', 'fh', 'vss', p['nc_w'], p['nc_l'], p['nc_ng'], 'cascode 60/1: gm/Id 16.5 at 21 uA, small VDS,sat under gn at ff_hot'),
         mos('n', 'M9', 'gn', 'vbnc', 'fg', 'vss', p['nc_w'], p['nc_l'], p['nc_ng'], 'cascode: matched to M8'),
-        mos('n', 'M10', 'fh', 'vbn', 'vss', 'vss', P['sink_units'] * P['nunit_w'], P['nunit_l'], P['sink_units'], 'sink: 26 units of vbn, 25.4 / 4.2 uA, 234 um2 for offset'),
+        mos('n', 'M10', 'fh', 'vbn', 'vss', 'vss', P['sink_units'] * P['nunit_w'], P['nunit_l'], P['sink_units'], 'sink: 32 units of vbn, 31.6 / 4.5 uA, 1.5 times the tail so no branch cuts off in slewing; L 6 for offset'),
         mos('n', 'M11', 'fg', 'vbn', 'vss', 'vss', P['sink_units'] * P['nunit_w'], P['nunit_l'], P['sink_units'], 'sink: matched to M10'),
     ]
     return 'fc_stage', ports, d
@@ -173,10 +175,10 @@ def ab_output():
     opw = p['op_w'] * p['op_ng']
     onw = p['on_w'] * p['on_ng']
     d = [
-        mos('p', 'M1', 'out', 'gp', 'vdd', 'vdd', opw, p['op_l'], p['op_ng'], 'output PMOS 48/0.6: gm/Id 11.7 at 24 uA, VDS,sat 0.145 V'),
-        mos('n', 'M2', 'out', 'gn', 'vss', 'vss', onw, p['on_l'], p['on_ng'], 'output NMOS 16/0.6: gm/Id 14.4 at 24 uA, VDS,sat 0.14 V'),
-        mos('p', 'M3', 'gn', 'vabp', 'gp', 'vdd', p['abp_w'] * p['abp_ng'], p['abp_l'], p['abp_ng'], 'floating PMOS: 3 fingers of the bias replica, about 6 uA'),
-        mos('n', 'M4', 'gp', 'vabn', 'gn', 'vss', p['abn_w'] * p['abn_ng'], p['abn_l'], p['abn_ng'], 'floating NMOS: 3 fingers of the bias replica, about 6 uA'),
+        mos('p', 'M1', 'out', 'gp', 'vdd', 'vdd', opw, p['op_l'], p['op_ng'], 'output PMOS 48/0.6: gm/Id 11.9 at 23 uA, VDS,sat 0.145 V'),
+        mos('n', 'M2', 'out', 'gn', 'vss', 'vss', onw, p['on_l'], p['on_ng'], 'output NMOS 16/0.6: gm/Id 14.8 at 23 uA, VDS,sat 0.14 V'),
+        mos('p', 'M3', 'gn', 'vabp', 'gp', 'vdd', p['abp_w'] * p['abp_ng'], p['abp_l'], p['abp_ng'], 'floating PMOS: 5 fingers of the bias replica, about 10.7 uA, half the branch'),
+        mos('n', 'M4', 'gp', 'vabn', 'gn', 'vss', p['abn_w'] * p['abn_ng'], p['abn_l'], p['abn_ng'], 'floating NMOS: 5 fingers of the bias replica, about 10.7 uA, half the branch'),
         mos('p', 'M5', 'hn', 'vabp', 'hp', 'vdd', p['abp_w'] * p['abp_ng'], p['abp_l'], p['abp_ng'], 'twin of M3, keeps the hp/hn branch like gp/gn'),
         mos('n', 'M6', 'hp', 'vabn', 'hn', 'vss', p['abn_w'] * p['abn_ng'], p['abn_l'], p['abn_ng'], 'twin of M4, keeps the hp/hn branch like gp/gn'),
     ]
@@ -196,15 +198,15 @@ def miller_net():
     ports = [('vdd', 'inout'), ('vss', 'inout'), ('gp', 'inout'), ('gn', 'inout'), ('out', 'inout'),
              ('modeq', 'in'), ('modeqb', 'in')]
     d = [
-        res('R1', 'gp', 'xp', p['r_w'], p['rap_l'], 'Rz gp branch: 3.0 k, with M1 3.3 k = 1/gm of the output PMOS (fast)'),
-        res('R2', 'xp', 'yp', p['r_w'], p['rbp_l'], '7.7 k more in low power: 10.7 k = 1/gm (93 uS)'),
+        res('R1', 'gp', 'xp', p['r_w'], p['rap_l'], 'Rz gp branch: 6.8 k, with M1 7.1 k = 1.9 / gm of the output PMOS (fast), a left-half-plane zero still at ff_hot'),
+        res('R2', 'xp', 'yp', p['r_w'], p['rbp_l'], '18 k more in low power: 25 k = 1.9 / gm (76 uS)'),
         mos('p', 'M1', 'yp', 'modeqb', 'xp', 'vdd', p['swp_w'], p['swp_l'], 2, 'shorts R2 in fast mode, 340 ohm counted in Rz'),
-        cap('C1', 'yp', 'out', p['cca'], '750 fF, all of Cc in low power: sweep-cc choice, 647 ns at tt'),
+        cap('C1', 'yp', 'out', p['cca'], '750 fF, all of Cc in low power: 862 ns at tt, clear of the ring notch at 700 fF (see README)'),
         mos('p', 'M2', 'zp', 'modeqb', 'yp', 'vdd', p['swp_w'] / 2, p['swp_l'], 1, 'adds C2 in fast mode'),
-        cap('C2', 'zp', 'out', p['ccb'], '150 fF more in fast mode, 900 fF in all: sweep-cc choice, 153 ns at tt'),
+        cap('C2', 'zp', 'out', p['ccb'], '50 fF more in fast mode, 800 fF in all: sweep-cc choice, 178 ns at tt'),
         mos('p', 'M3', 'zp', 'modeq', 'vdd', 'vdd', p['czp_w'], p['swp_l'], 1, 'holds C2 at vdd in low power'),
-        res('R3', 'gn', 'xn', p['r_w'], p['ran_l'], 'Rz gn branch: 2.4 k, with M4 2.7 k = 1/gm of the output NMOS (fast)'),
-        res('R4', 'xn', 'yn', p['r_w'], p['rbn_l'], '7.7 k more in low power: 10.7 k = 1/gm (93 uS)'),
+        res('R3', 'gn', 'xn', p['r_w'], p['ran_l'], 'Rz gn branch: 5.7 k, with M4 6.0 k = 2 / gm of the output NMOS (fast)'),
+        res('R4', 'xn', 'yn', p['r_w'], p['rbn_l'], '15 k more in low power: 21 k = 1.9 / gm (93 uS)'),
         mos('n', 'M4', 'yn', 'modeq', 'xn', 'vss', p['swn_w'], p['swn_l'], 1, 'shorts R4 in fast mode, 290 ohm counted in Rz'),
         cap('C3', 'yn', 'out', p['cca'], 'same as C1'),
         mos('n', 'M5', 'zn', 'modeq', 'yn', 'vss', p['swn_w'] / 2, p['swn_l'], 1, 'adds C4 in fast mode'),
