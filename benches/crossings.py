@@ -6,10 +6,11 @@ import concurrent.futures
 import csv
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
+
+from runs import copy_project
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = 'benches/crossings.toml'
@@ -161,14 +162,6 @@ def fail(message):
 
 
 # runs
-
-def copy_project(work):
-    shutil.rmtree(work, ignore_errors=True)
-    for folder in ('signoff', 'spice', 'benches'):
-        shutil.copytree(os.path.join(ROOT, folder), os.path.join(work, folder),
-                        ignore=shutil.ignore_patterns('__pycache__'))
-    shutil.copytree(os.path.join(ROOT, 'build', 'netlist'), os.path.join(work, 'build', 'netlist'))
-
 
 def signoff_sim(work, bench, corner):
     """One bench at one corner in its copy, on one core; returns its figures."""

@@ -7,11 +7,12 @@ import csv
 import math
 import os
 import re
-import shutil
 import statistics
 import subprocess
 import sys
 import time
+
+from runs import copy_project
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = 'signoff/sc_integrator.toml'
@@ -83,13 +84,6 @@ def read_logs(folder, corner):
         with open(path, errors='replace') as f:
             logs[int(m.group(1))] = f.read()
     return logs
-
-
-def copy_project(work):
-    shutil.rmtree(work, ignore_errors=True)
-    for sub in ('signoff', 'spice', 'benches'):
-        shutil.copytree(os.path.join(ROOT, sub), os.path.join(work, sub))
-    shutil.copytree(os.path.join(ROOT, 'build', 'netlist'), os.path.join(work, 'build', 'netlist'))
 
 
 def run_corner(corner, samples, workroot):

@@ -23,11 +23,12 @@ import csv
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 import tomllib
+
+from runs import copy_project
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = 'signoff/sc_integrator.toml'
@@ -180,10 +181,7 @@ def run_point(mode, c_ff, base_side, corners, workroot):
     m = MODES[mode]
     side = side_um(c_ff)
     work = os.path.join(workroot, f'{mode}_{c_ff:04d}')
-    shutil.rmtree(work, ignore_errors=True)
-    for sub in ('signoff', 'spice', 'benches'):
-        shutil.copytree(os.path.join(ROOT, sub), os.path.join(work, sub))
-    shutil.copytree(os.path.join(ROOT, 'build', 'netlist'), os.path.join(work, 'build', 'netlist'))
+    copy_project(work)
     path = os.path.join(work, 'build', 'netlist', 'miller_net.spice')
     with open(path) as f:
         text = f.read()
