@@ -47,17 +47,13 @@ meas tran idd avg i(vdd) from=2.0u to=3.0u
 
 * largest move of either fold node in the first transfer, from its level before the step
 meas tran fh0 find v(xdut.xota.xfc.fh) at=2.49u
-meas tran fhhi max v(xdut.xota.xfc.fh) from=2.5u to=3.0u
-meas tran fhlo min v(xdut.xota.xfc.fh) from=2.5u to=3.0u
 meas tran fg0 find v(xdut.xota.xfc.fg) at=2.49u
-meas tran fghi max v(xdut.xota.xfc.fg) from=2.5u to=3.0u
-meas tran fglo min v(xdut.xota.xfc.fg) from=2.5u to=3.0u
-let fold = abs(fhhi - fh0)
-foreach move abs(fhlo-fh0) abs(fghi-fg0) abs(fglo-fg0)
-  let this = $move
-  if this > fold
-    let fold = this
-  end
+let fhmove = abs(v(xdut.xota.xfc.fh) - fh0)
+let fgmove = abs(v(xdut.xota.xfc.fg) - fg0)
+meas tran fold max fhmove from=2.5u to=3.0u
+meas tran fgmax max fgmove from=2.5u to=3.0u
+if fgmax > fold
+  let fold = fgmax
 end
 
 * transfer 8 times longer for the settled value

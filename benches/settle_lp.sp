@@ -45,17 +45,13 @@ meas tran idd avg i(vdd) from=4u to=12u
 
 * largest move of either fold node in the first transfer, from its level before the step
 meas tran fh0 find v(xdut.xota.xfc.fh) at=7.99u
-meas tran fhhi max v(xdut.xota.xfc.fh) from=8.0u to=12u
-meas tran fhlo min v(xdut.xota.xfc.fh) from=8.0u to=12u
 meas tran fg0 find v(xdut.xota.xfc.fg) at=7.99u
-meas tran fghi max v(xdut.xota.xfc.fg) from=8.0u to=12u
-meas tran fglo min v(xdut.xota.xfc.fg) from=8.0u to=12u
-let fold = abs(fhhi - fh0)
-foreach move abs(fhlo-fh0) abs(fghi-fg0) abs(fglo-fg0)
-  let this = $move
-  if this > fold
-    let fold = this
-  end
+let fhmove = abs(v(xdut.xota.xfc.fh) - fh0)
+let fgmove = abs(v(xdut.xota.xfc.fg) - fg0)
+meas tran fold max fhmove from=8.0u to=12u
+meas tran fgmax max fgmove from=8.0u to=12u
+if fgmax > fold
+  let fold = fgmax
 end
 
 * transfer 8 times longer for the settled value
