@@ -6,16 +6,20 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/sc_integrator.toml
 PYTHON ?= python3
 
-CELLS := bias_dist fc_stage ab_output miller_net tgate nonoverlap
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEAVES := bias_dist fc_stage ab_output miller_net tgate nonoverlap
+OTA_LEAVES := fc_stage ab_output miller_net
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/ota.spice
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist sim test check-benches sweep-cc crossings mismatch clean
+.DELETE_ON_ERROR:
+.PHONY: all netlist layout picture sim test check-benches sweep-cc crossings mismatch clean
 
-all: netlist
+all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/bench/bias_dist.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -24,12 +28,33 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
 
+# xschem comments out a leaf's .subckt and .ends lines and closes it with .end
+RESTORE := sed -E -e 's/^\*\*(\.subckt|\.ends)/\1/' -e '/^\.end\s*$$/d'
+
+# op amp leaves, then the hand-written level
+build/netlist/ota.spice: $(OTA_LEAVES:%=build/netlist/%.spice) spice/ota.spice
+	$(RESTORE) $^ > $@
+
+# bias for the benches of signoff/ota.toml, where bias_dist is not a cell
+build/bench/bias_dist.spice: build/netlist/bias_dist.spice
+	@mkdir -p $(@D)
+	$(RESTORE) $< > $@
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.py
+	$(KLAYOUT) -r $<
+
+# committed picture of the drawn ota
+picture: build/gds/ota.gds
+	$(KLAYOUT) -r layout/picture.py
+
 sim: netlist
 	signoff sim $(CONFIG) integrate --corner tt
 	signoff sim $(CONFIG) settle_fast --corner tt
 	signoff sim $(CONFIG) settle_lp --corner tt
 
-check-benches: netlist
+check-benches: netlist layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 test: netlist check-benches

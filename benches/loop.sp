@@ -24,7 +24,6 @@ Vvcm vcm_src 0 1.2
 Rvcm vcm_src vcm 100
 
 .include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/sc_network.spice
 xbias vdd 0 ibias modeq modeqb vbp vbpc vbn vbnc vabp vabn bias_dist
 xota vdd 0 vcm vg oa modeq modeqb vbp vbpc vbn vbnc vabp vabn ota

@@ -9,7 +9,6 @@ Ibias vdd ibias 5u
 Vmodeq modeq 0 {vdd}
 Vmodeqb modeqb 0 0
 
-.include $ROOT/spice/ota.spice
 xbias vdd 0 ibias modeq modeqb vbp vbpc vbn vbnc vabp vabn bias_dist
 xota vdd 0 inp inn out modeq modeqb vbp vbpc vbn vbnc vabp vabn ota
 * next stage

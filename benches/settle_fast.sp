@@ -21,18 +21,18 @@ Vvcm vcm_src 0 1.2
 Rvcm vcm_src vcm 100
 
 .include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/sc_network.spice
 .include $ROOT/spice/sc_integrator.spice
 xdut vdd 0 ibias clk mode vcm vin vref out sc_integrator
 * next stage
 Cload out 0 2p
 
-.ic v(out)=0.6 v(xdut.vg)=1.2
+* the mode latch starts in the mode under test; it powers up either way
+.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.sl)=0
 
 .control
 set num_threads=1
-save v(out) i(vdd) v(xdut.xota.xfc.fh) v(xdut.xota.xfc.fg)
+save v(out) i(vdd) v(xdut.xota.fh) v(xdut.xota.fg)
 
 * normal period
 tran 1n 3.01u 0 1n
@@ -46,10 +46,10 @@ meas tran vend find v(out) at=3.0u
 meas tran idd avg i(vdd) from=2.0u to=3.0u
 
 * largest move of either fold node in the first transfer, from its level before the step
-meas tran fh0 find v(xdut.xota.xfc.fh) at=2.49u
-meas tran fg0 find v(xdut.xota.xfc.fg) at=2.49u
-let fhmove = abs(v(xdut.xota.xfc.fh) - fh0)
-let fgmove = abs(v(xdut.xota.xfc.fg) - fg0)
+meas tran fh0 find v(xdut.xota.fh) at=2.49u
+meas tran fg0 find v(xdut.xota.fg) at=2.49u
+let fhmove = abs(v(xdut.xota.fh) - fh0)
+let fgmove = abs(v(xdut.xota.fg) - fg0)
 meas tran fold max fhmove from=2.5u to=3.0u
 meas tran fgmax max fgmove from=2.5u to=3.0u
 if fgmax > fold

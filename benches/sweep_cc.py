@@ -2,7 +2,7 @@
 """Cc sweep of the op amp's Miller network, in each mode (make sweep-cc).
 
 Each step sets the Miller capacitor of both branches of miller_net in a copy of
-the netlists: C1 and C3, which are all of Cc in low power, then the fast-mode
+the ota netlist: C1 and C3, which are all of Cc in low power, then the fast-mode
 extra C2 and C4 with C1 and C3 at their low-power choice. For each size it runs
 settle_fast or settle_lp at tt, ss_hot and ss_cold and the loop bench at every
 corner of the limits file, through `signoff sim`, one copy of the project and
@@ -76,6 +76,8 @@ def set_sides(netlist, names, side):
     for line in netlist.splitlines():
         name = line.split()[0] if line.split() else ''
         if name in names:
+            if name in seen:
+                raise ValueError(f'{name} is in the netlist twice')
             new, n = re.subn(r'\bw=\S+\s+l=\S+', f'w={side:g}e-6 l={side:g}e-6', line)
             if n != 1:
                 raise ValueError(f'{name}: no w= l= pair in "{line}"')
@@ -158,7 +160,9 @@ def signoff_sim(work, bench, corner, needed):
 
     signoff sim exits 1 when a row is missed, which a sweep expects, so a run counts
     when every row line says met or missed and the log holds every needed figure."""
-    cmd = ['signoff', 'sim', CONFIG, bench, '--corner', corner]
+    # A point changes Cc in the schematic alone, and the drawn ota would then fail LVS, so the
+    # sweep simulates every cell from its schematic.
+    cmd = ['signoff', 'sim', CONFIG, bench, '--corner', corner, '--schematic']
     done = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=3600)
     rows = [line for line in done.stdout.splitlines() if line.startswith('row ')]
     judged = rows and all(re.match(r'row \w+, (met|missed) ', line) for line in rows)
@@ -182,7 +186,9 @@ def run_point(mode, c_ff, base_side, corners, workroot):
     side = side_um(c_ff)
     work = os.path.join(workroot, f'{mode}_{c_ff:04d}')
     copy_project(work)
-    path = os.path.join(work, 'build', 'netlist', 'miller_net.spice')
+    # The sides are set in ota.spice, because signoff simulates the ota's schematic from that file
+    # and it holds its own copy of miller_net.
+    path = os.path.join(work, 'build', 'netlist', 'ota.spice')
     with open(path) as f:
         text = f.read()
     total = c_ff
@@ -350,7 +356,7 @@ def main():
         base_side = base_side or chosen['side_um']
     if args.mode in ('fast', 'both'):
         if base_side is None:
-            with open(os.path.join(ROOT, 'build', 'netlist', 'miller_net.spice')) as f:
+            with open(os.path.join(ROOT, 'build', 'netlist', 'ota.spice')) as f:
                 base_side = float(re.search(r'^XC1 .*\bw=(\S+?)e-6', f.read(), re.M).group(1))
         chosen = sweep('fast', step_list('fast', args.cc, args.every), base_side, corners, args.work, args.out,
                        args.jobs)

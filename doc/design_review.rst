@@ -174,9 +174,11 @@ run is named.
      - serious
      - Every model parameter comes from node voltages and currents of the
        netlist that is compared, and gp, gn, hp and hn are labelled in the
-       ota's top cell.
-     - still to come with the model and the drawn ota (rows model_fast,
-       model_lp)
+       ota's top cell, with fg and fh, which fc_stage now brings out as
+       ports so that the settle benches reach them on the extraction.
+     - the labels: LVS of the drawn ota (``signoff run signoff/ota.toml``,
+       item lvs:ota) and the settle benches' fold-node probes on the
+       extraction; the model is still to come (rows model_fast, model_lp)
    * - R17
      - The 70 % ring rule held at tt alone. Away from tt a ring peak that
        crosses the band moves the last exit by half a ring period.
@@ -204,13 +206,22 @@ run is named.
      - The kit's LU.b check passes a long N+ area that reaches past 20 um
        from a tie.
      - moderate
-     - A short script of our own measures the rule's text on the drawn ota.
-     - still to come with the drawn ota
+     - ``layout/lu_b.py`` measures the largest distance from any point of
+       N+ Activ in PWell to the nearest pSD-PWell tie, with the kit deck's
+       own derivations of both. The drawn ota reads 10.9 um against 20 um.
+       The wide-line spacing rules run in the kit's deck as written, so
+       there is no script of our own for them.
+     - ``make test`` (``tests/test_lu_b.py``: the drawn ota, a 25 um strip
+       that must fail, and known answers drawn at run time)
    * - R21
      - An input device of 5 fingers cannot be drawn common-centroid.
      - moderate
-     - Each input device has 4 fingers of 9 um (36/0.7 in all).
-     - the netlists; LVS of the drawn ota is still to come
+     - Each input device has 4 fingers of 9 um (36/0.7 in all), drawn as
+       ABBAABBA in one row with a dummy at each end and every finger in
+       one orientation.
+     - LVS of the drawn ota (``signoff run signoff/ota.toml``, item
+       lvs:ota); rows offset_fast and offset_lp on the extraction; the
+       planted ``tests/faults/pair_finger_to_inp.patch``, caught by lvs:ota
    * - R22
      - A mode change moves out once by 1.5 to 2 mV, so the first transfer
        after a change reads up to about 0.2 % against 0.02 % elsewhere.

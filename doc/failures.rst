@@ -195,3 +195,101 @@ ss_cold, so the low-power sweep went back to 750 fF, where the fast-mode
 sweep chooses 50 fF again. The design takes 750 fF and 50 fF, which both
 sweeps allow, with the low-power ring at 0.27 of the band at ss_cold rather
 than on the edge of a notch.
+
+PCell width taken per finger
+----------------------------
+
+The first drawing of the ota gave every multi-finger device a tenth or a
+twentieth of its width, and the kit's DRC flagged the contact stripes of
+those devices for M1.d (minimum area). The SG13_dev transistor PCells take
+``w`` as the total width over all fingers, as the schematic does, while the
+layout script passed the width of one finger. The script now passes the
+finger width times ``ng``.
+
+nBuLay bred by an NWell notch
+-----------------------------
+
+With the tail and the input pair drawn in an NWell of their own, each row
+drew its own NWell rectangle, and the two rows differ in width. The kit's
+deck grows nBuLay from NWell shrunk by 1.495 um and grown by 0.495 um, so the
+step between the two rectangles left two nBuLay pieces closer than NBL.b
+allows. One rectangle now covers each group of adjacent PMOS rows.
+
+Via pads wider than their trunk
+-------------------------------
+
+The trunks were 0.3 um wide and the Via2 and Via3 landing pads 0.4 um, so
+two connections to the out trunk 0.5 um apart left a 0.1 um notch in Metal3
+(M3.b). The trunks are now 0.4 um wide, as wide as the pads.
+
+Miller resistors left open at their pads
+----------------------------------------
+
+The first LVS of the drawn ota found one rppd end missing on gp and gn. The
+resistor pads were stacked up to Metal3, but the line to the trunks runs on
+Metal4, so the stack needed Via3 as well. The stack now goes from Metal1 to
+Metal4.
+
+Phase margin spent by the first floorplan
+-----------------------------------------
+
+The first floorplan put the input pair and the tail at the top of the PMOS
+rows, so the fold nodes ran the whole height of the cell, and the trunks of
+gn and hp were neighbours. On that extraction the loop bench read 49.7 deg
+(fast mode, hold, ff_hot) against 50.7 deg on the schematic. Removing the
+extracted capacitances by groups in the same deck showed about 1.3 deg on
+the fold nodes, 1.1 deg on gp and gn and 1.0 deg on hp and hn, of which the
+gn to hp coupling alone was 0.4 deg. The tail and the pair now sit in an
+NWell of their own below the sinks, the sink rows carry vss between the fh
+and fg tracks, and quiet trunks (bias lines) separate gp, gn, hp, hn, fg
+and fh. The same bench reads 50.2 deg.
+
+Fold-node probes lost on the extraction
+---------------------------------------
+
+The settle benches probed ``v(xdut.xota.xfc.fh)``. On the extracted ota
+that net is ``xfc_fh`` inside ``xdut.xota``, two levels below the bench,
+and signoff did not map the probe, so every settle run stopped with "no
+such vector". fc_stage now has ``fg`` and ``fh`` as ports, so the fold nodes
+are nets of the ota itself, named the same on the schematic and on the
+extraction, and they are labelled in the top cell.
+
+Mode latch powering up in low power
+-----------------------------------
+
+On the extracted ota the mode latch of nonoverlap came out of the operating
+point in low power in settle_fast at tt. The first p1 edge at 2 us set fast
+mode, but the bias was still ramping at the step 0.5 us later, and the
+bench read 81.8 uA and a settling error of 0.0097 %. The latch powers up
+either way, and which way depends on the whole netlist. The settle benches
+now start the latch's slave node ``sl`` in the mode under test with
+``.ic``, and settle_fast reads 105.7 uA again.
+
+Circuit fault hidden by the layout
+----------------------------------
+
+Once the ota was simulated from its extraction, the planted Miller fault
+(C1 returned to vss in the schematic) no longer reached any row, because
+the rows simulate the drawing. The fault now makes the same slip in the
+layout script and in the schematic, so LVS still matches and pm_lp sees it.
+
+Layout script failing with exit code 0
+--------------------------------------
+
+KLayout in batch mode exits 0 when the script raises ``SystemExit`` with a
+message, so a failed check in the layout script would have let make go on
+with no GDS. The script raises ``RuntimeError`` instead, which makes KLayout
+exit 1.
+
+Hold margin at ff_hot thin on the extraction
+--------------------------------------------
+
+With the second floorplan and a Metal5 bottom plate of its own for each
+Miller capacitor (so that a plate can be moved in a planted fault), the
+whole run read 50.06 deg in fast-mode hold at ff_hot, against 52.6 deg
+with every extracted capacitance removed. Lengthening the fast-mode Rz on
+the extracted deck moved that figure by about 1 deg per 2 um of R1 and R3.
+R1 = 30 um with R3 = 26 um gave 52.3 deg, but the fast step at ss_cold then
+rang to 0.88 of the band (tsettle 152 ns), past the 70 % rule. R1 = 30 um
+with R3 = 24 um gives 51.8 deg, and the rings stay at 0.31, 0.29 and 0.02
+of the band at tt, ss_hot and ss_cold. Cc is unchanged.

@@ -2,7 +2,7 @@
 .subckt ota vdd vss inp inn out modeq modeqb vbp vbpc vbn vbnc vabp vabn
 
 * input stage
-xfc vdd vss inp inn gp gn hp hn vbp vbpc vbn vbnc fc_stage
+xfc vdd vss inp inn gp gn hp hn vbp vbpc vbn vbnc fg fh fc_stage
 
 * output stage and floating class-AB sources
 xab vdd vss gp gn hp hn out vabp vabn ab_output

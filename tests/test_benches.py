@@ -201,6 +201,19 @@ class OpenLoopTest(unittest.TestCase):
         self.check("openloop_load_high.cir", 1.5)
 
 
+class OtaGainTest(unittest.TestCase):
+    def test_gain_at_1v2(self):
+        figures = run("ota_gain", case("ota_gain_load.cir"))
+        for mode, k in (("fast", 10000), ("lp", 3000)):
+            conductance = 1e-3 / (0.91 * k) + 1e-9
+            self.assertAlmostEqual(figures[f"a0_{mode}_db"], 20 * math.log10(1e-3 / conductance), delta=0.05)
+
+    def test_out_away_from_1v2_is_refused(self):
+        for levels in (".param vfast=2 vlp=1.2", ".param vfast=1.2 vlp=2"):
+            with self.assertRaises(BenchRefused, msg=levels):
+                run("ota_gain", case("ota_gain_held.cir"), levels)
+
+
 class LoopTest(unittest.TestCase):
     """Phase margin of gm R1 / (1 + s R1 C1) * Zout / (Zout + Ro) * Cf / (Cf + Cg)."""
 

@@ -61,6 +61,10 @@ class NetlistTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             sweep_cc.set_sides(NETLIST, ('XC1', 'XC9'), 25.0)
 
+    def test_capacitor_named_twice_fails(self):
+        with self.assertRaises(ValueError):
+            sweep_cc.set_sides(NETLIST + 'XC1 yq out cap_cmim w=5e-6 l=5e-6 m=1\n', ('XC1', 'XC3'), 25.0)
+
 
 class LogTest(unittest.TestCase):
     def test_figures(self):

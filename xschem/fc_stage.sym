@@ -7,42 +7,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 117.5 -52.5 122.5 -47.5 {name=vdd dir=inout}
-B 5 117.5 -32.5 122.5 -27.5 {name=vss dir=inout}
-B 5 -122.5 -52.5 -117.5 -47.5 {name=inp dir=in}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=inn dir=in}
-B 5 117.5 -12.5 122.5 -7.5 {name=gp dir=out}
-B 5 117.5 7.5 122.5 12.5 {name=gn dir=out}
-B 5 117.5 27.5 122.5 32.5 {name=hp dir=out}
-B 5 117.5 47.5 122.5 52.5 {name=hn dir=out}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=vbp dir=in}
-B 5 -122.5 7.5 -117.5 12.5 {name=vbpc dir=in}
-B 5 -122.5 27.5 -117.5 32.5 {name=vbn dir=in}
-B 5 -122.5 47.5 -117.5 52.5 {name=vbnc dir=in}
+B 5 117.5 -72.5 122.5 -67.5 {name=vdd dir=inout}
+B 5 117.5 -52.5 122.5 -47.5 {name=vss dir=inout}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=inp dir=in}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=inn dir=in}
+B 5 117.5 -32.5 122.5 -27.5 {name=gp dir=out}
+B 5 117.5 -12.5 122.5 -7.5 {name=gn dir=out}
+B 5 117.5 7.5 122.5 12.5 {name=hp dir=out}
+B 5 117.5 27.5 122.5 32.5 {name=hn dir=out}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=vbp dir=in}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=vbpc dir=in}
+B 5 -122.5 7.5 -117.5 12.5 {name=vbn dir=in}
+B 5 -122.5 27.5 -117.5 32.5 {name=vbnc dir=in}
+B 5 117.5 47.5 122.5 52.5 {name=fg dir=out}
+B 5 117.5 67.5 122.5 72.5 {name=fh dir=out}
+L 4 100 -70 120 -70 {}
+T {vdd} 95 -76 0 1 0.2 0.2 {}
 L 4 100 -50 120 -50 {}
-T {vdd} 95 -56 0 1 0.2 0.2 {}
-L 4 100 -30 120 -30 {}
-T {vss} 95 -36 0 1 0.2 0.2 {}
+T {vss} 95 -56 0 1 0.2 0.2 {}
+L 4 -120 -70 -100 -70 {}
+T {inp} -95 -76 0 0 0.2 0.2 {}
 L 4 -120 -50 -100 -50 {}
-T {inp} -95 -56 0 0 0.2 0.2 {}
-L 4 -120 -30 -100 -30 {}
-T {inn} -95 -36 0 0 0.2 0.2 {}
+T {inn} -95 -56 0 0 0.2 0.2 {}
+L 4 100 -30 120 -30 {}
+T {gp} 95 -36 0 1 0.2 0.2 {}
 L 4 100 -10 120 -10 {}
-T {gp} 95 -16 0 1 0.2 0.2 {}
+T {gn} 95 -16 0 1 0.2 0.2 {}
 L 4 100 10 120 10 {}
-T {gn} 95 4 0 1 0.2 0.2 {}
+T {hp} 95 4 0 1 0.2 0.2 {}
 L 4 100 30 120 30 {}
-T {hp} 95 24 0 1 0.2 0.2 {}
-L 4 100 50 120 50 {}
-T {hn} 95 44 0 1 0.2 0.2 {}
+T {hn} 95 24 0 1 0.2 0.2 {}
+L 4 -120 -30 -100 -30 {}
+T {vbp} -95 -36 0 0 0.2 0.2 {}
 L 4 -120 -10 -100 -10 {}
-T {vbp} -95 -16 0 0 0.2 0.2 {}
+T {vbpc} -95 -16 0 0 0.2 0.2 {}
 L 4 -120 10 -100 10 {}
-T {vbpc} -95 4 0 0 0.2 0.2 {}
+T {vbn} -95 4 0 0 0.2 0.2 {}
 L 4 -120 30 -100 30 {}
-T {vbn} -95 24 0 0 0.2 0.2 {}
-L 4 -120 50 -100 50 {}
-T {vbnc} -95 44 0 0 0.2 0.2 {}
-P 4 5 -100 -70.0 100 -70.0 100 70.0 -100 70.0 -100 -70.0 {}
-T {@symname} -60 -100.0 0 0 0.3 0.3 {}
-T {@name} -60 75.0 0 0 0.2 0.2 {}
+T {vbnc} -95 24 0 0 0.2 0.2 {}
+L 4 100 50 120 50 {}
+T {fg} 95 44 0 1 0.2 0.2 {}
+L 4 100 70 120 70 {}
+T {fh} 95 64 0 1 0.2 0.2 {}
+P 4 5 -100 -90.0 100 -90.0 100 90.0 -100 90.0 -100 -90.0 {}
+T {@symname} -60 -120.0 0 0 0.3 0.3 {}
+T {@name} -60 95.0 0 0 0.2 0.2 {}

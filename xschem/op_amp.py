@@ -107,7 +107,7 @@ P = dict(
     abp_w=4, abp_l=1, abp_ng=5,      # per finger; replica = 1 finger
     abn_w=2, abn_l=1, abn_ng=5,
     # miller_net
-    rap_l=26, rbp_l=70, ran_l=22, rbn_l=58, r_w=1,
+    rap_l=30, rbp_l=70, ran_l=24, rbn_l=58, r_w=1,
     cca=22.31, ccb=5.72,   # from make sweep-cc (settle at tt, ss_hot, ss_cold, loop at the five corners, schematic)
     swp_w=20, swp_l=0.4, swn_w=6, swn_l=0.45,
     czp_w=2, czn_w=1,
@@ -151,7 +151,8 @@ def bias_dist():
 def fc_stage():
     p = P
     ports = [('vdd', 'inout'), ('vss', 'inout'), ('inp', 'in'), ('inn', 'in'), ('gp', 'out'), ('gn', 'out'),
-             ('hp', 'out'), ('hn', 'out'), ('vbp', 'in'), ('vbpc', 'in'), ('vbn', 'in'), ('vbnc', 'in')]
+             ('hp', 'out'), ('hn', 'out'), ('vbp', 'in'), ('vbpc', 'in'), ('vbn', 'in'), ('vbnc', 'in'),
+             ('fg', 'out'), ('fh', 'out')]
     d = [
         mos('p', 'M1', 'tail', 'vbp', 'vdd', 'vdd', P['tail_units'] * P['punit_w'], P['punit_l'], P['tail_units'], 'tail: 20 units of vbp, 20.5 / 3.0 uA, no cascode'),
         mos('p', 'M2', 'fg', 'inp', 'tail', 'vdd', p['in_w'], p['in_l'], p['in_ng'], 'input 36/0.7, 4 fingers: L past the Vt roll-off for offset, 25 um2 of gate as 50/0.5 had, so the mode step stays'),
@@ -198,15 +199,15 @@ def miller_net():
     ports = [('vdd', 'inout'), ('vss', 'inout'), ('gp', 'inout'), ('gn', 'inout'), ('out', 'inout'),
              ('modeq', 'in'), ('modeqb', 'in')]
     d = [
-        res('R1', 'gp', 'xp', p['r_w'], p['rap_l'], 'Rz gp branch: 6.8 k, with M1 7.1 k = 1.9 / gm of the output PMOS (fast), a left-half-plane zero still at ff_hot'),
-        res('R2', 'xp', 'yp', p['r_w'], p['rbp_l'], '18 k more in low power: 25 k = 1.9 / gm (76 uS)'),
+        res('R1', 'gp', 'xp', p['r_w'], p['rap_l'], 'Rz gp branch: 7.8 k, with M1 8.1 k = 2.2 / gm of the output PMOS (fast), for the drawn wiring on gp, gn, hp and hn at ff_hot'),
+        res('R2', 'xp', 'yp', p['r_w'], p['rbp_l'], '18 k more in low power: 26 k = 2 / gm (76 uS)'),
         mos('p', 'M1', 'yp', 'modeqb', 'xp', 'vdd', p['swp_w'], p['swp_l'], 2, 'shorts R2 in fast mode, 340 ohm counted in Rz'),
         cap('C1', 'yp', 'out', p['cca'], '750 fF, all of Cc in low power: 862 ns at tt, clear of the ring notch at 700 fF (see README)'),
         mos('p', 'M2', 'zp', 'modeqb', 'yp', 'vdd', p['swp_w'] / 2, p['swp_l'], 1, 'adds C2 in fast mode'),
         cap('C2', 'zp', 'out', p['ccb'], '50 fF more in fast mode, 800 fF in all: sweep-cc choice, 178 ns at tt'),
         mos('p', 'M3', 'zp', 'modeq', 'vdd', 'vdd', p['czp_w'], p['swp_l'], 1, 'holds C2 at vdd in low power'),
-        res('R3', 'gn', 'xn', p['r_w'], p['ran_l'], 'Rz gn branch: 5.7 k, with M4 6.0 k = 2 / gm of the output NMOS (fast)'),
-        res('R4', 'xn', 'yn', p['r_w'], p['rbn_l'], '15 k more in low power: 21 k = 1.9 / gm (93 uS)'),
+        res('R3', 'gn', 'xn', p['r_w'], p['ran_l'], 'Rz gn branch: 6.2 k, with M4 6.5 k = 2.2 / gm of the output NMOS (fast)'),
+        res('R4', 'xn', 'yn', p['r_w'], p['rbn_l'], '15 k more in low power: 21 k = 2 / gm (93 uS)'),
         mos('n', 'M4', 'yn', 'modeq', 'xn', 'vss', p['swn_w'], p['swn_l'], 1, 'shorts R4 in fast mode, 290 ohm counted in Rz'),
         cap('C3', 'yn', 'out', p['cca'], 'same as C1'),
         mos('n', 'M5', 'zn', 'modeq', 'yn', 'vss', p['swn_w'] / 2, p['swn_l'], 1, 'adds C4 in fast mode'),

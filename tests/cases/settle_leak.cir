@@ -4,5 +4,5 @@ Vdd vdd 0 3.3
 Rsupply vdd 0 33k
 Vclk clk 0 PULSE(0 3.3 {tstart - tp1 - 2n} 2n 2n {tp1} {tp1+2n+tp2})
 Bout out 0 V = 0.6 + 1.2 * (1 - exp(-max(time - tstart, 0) / tau)) + slope * max(time - tstart, 0)
-Vfh xdut.xota.xfc.fh 0 0.33
-Vfg xdut.xota.xfc.fg 0 0.33
+Vfh xdut.xota.fh 0 0.33
+Vfg xdut.xota.fg 0 0.33
