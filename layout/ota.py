@@ -250,11 +250,10 @@ Y_RES0 = Y_MIDDLE - 14.0
 yr = Y_RES0
 for half, first_net, second_net in BRANCHES:
     bar = pcell('rppd', w='1u', l=f'{half:g}u', b=0)
+    turned = sorted(shapes_of(bar, 'm1', pya.DTrans(1, False, 0, 0)), key=lambda b: b.left)
+    shift = X_RIGHT_PAD - turned[-1].center().x
     ends = []
     for net in (first_net, second_net):
-        trans = pya.DTrans(1, False, 0, 0)
-        pads = sorted(shapes_of(bar, 'm1', trans), key=lambda b: b.left)
-        shift = X_RIGHT_PAD - pads[-1].center().x
         trans = place(bar, shift, yr, 1)
         pads = sorted(shapes_of(bar, 'm1', trans), key=lambda b: b.left)
         ends.append(pads[0])
@@ -293,7 +292,7 @@ for size, top_net, bottom_net in CAPS:
 
 # trunks and labels
 
-PORTS = ['vdd', 'vss', 'inp', 'inn', 'out', 'modeq', 'modeqb', 'vbp', 'vbpc', 'vbn', 'vbnc',
+LABELS = ['vdd', 'vss', 'inp', 'inn', 'out', 'modeq', 'modeqb', 'vbp', 'vbpc', 'vbn', 'vbnc',
          'vabp', 'vabn', 'gp', 'gn', 'hp', 'hn', 'fg', 'fh']
 for net, ys in TRUNK_Y.items():
     if not ys:
@@ -301,7 +300,7 @@ for net, ys in TRUNK_Y.items():
     x = TRUNK_X[net]
     half = 0.5 if net in WIDE else 0.2
     box('m3', x - half, min(ys) - 0.2, x + half, max(ys) + 0.2)
-    if net in PORTS:
+    if net in LABELS:
         yl = max(ys)
         box('m3pin', x - half, yl - 0.2, x + half, yl + 0.2)
         top.shapes(LAYER['m3pin']).insert(pya.DText(net, pya.DTrans(x, yl)))
