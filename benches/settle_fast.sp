@@ -6,8 +6,8 @@ Ibias vdd ibias 5u
 
 * one sample, then a transfer of tp2; the second run stretches it 8 times
 .param tp1=498n tp2=500n
-* the first p1 edge waits 2 us: the mode latch may power up in low power, and the
-* op amp needs that long to recover from the release of .ic
+* the first p1 edge waits 2 us: the op amp needs that long to recover from the
+* release of .ic
 Vclk clk_src 0 PULSE(0 {vdd} 2u 2n 2n {tp1} {tp1+2n+tp2})
 Rclk clk_src clk 200
 Vmode mode_src 0 {vdd}
