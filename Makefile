@@ -15,11 +15,13 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 export PDK_ROOT PDK
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout picture sim test check-benches sweep-cc crossings mismatch clean
+.PHONY: all netlist layout picture sim test check-benches sweep-cc crossings mismatch model-plots clean
 
 all: netlist layout
 
-netlist: $(NETLISTS) build/bench/bias_dist.spice
+BENCH_CELLS := bias_dist tgate nonoverlap
+
+netlist: $(NETLISTS) $(BENCH_CELLS:%=build/bench/%.spice)
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -35,8 +37,9 @@ RESTORE := sed -E -e 's/^\*\*(\.subckt|\.ends)/\1/' -e '/^\.end\s*$$/d'
 build/netlist/ota.spice: $(OTA_LEAVES:%=build/netlist/%.spice) spice/ota.spice
 	$(RESTORE) $^ > $@
 
-# bias for the benches of signoff/ota.toml, where bias_dist is not a cell
-build/bench/bias_dist.spice: build/netlist/bias_dist.spice
+# cells with their .subckt lines back, for the model's own decks and for the
+# benches of signoff/ota.toml, where bias_dist is not a cell
+build/bench/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	$(RESTORE) $< > $@
 
@@ -67,6 +70,10 @@ crossings: netlist
 
 mismatch: netlist
 	$(PYTHON) benches/mismatch.py
+
+# the model bench at tt, ss_hot and ss_cold, with the datasheet's plots of it
+model-plots: netlist layout
+	$(PYTHON) benches/model_runs.py
 
 clean:
 	rm -rf build spec

@@ -4,9 +4,9 @@
 Each step sets the Miller capacitor of both branches of miller_net in a copy of
 the ota netlist: C1 and C3, which are all of Cc in low power, then the fast-mode
 extra C2 and C4 with C1 and C3 at their low-power choice. For each size it runs
-settle_fast or settle_lp at tt, ss_hot and ss_cold and the loop bench at every
-corner of the limits file, through `signoff sim`, one copy of the project and
-one ngspice thread a worker.
+settle_fast or settle_lp at tt, ss_hot and ss_cold, the model bench at tt and
+the loop bench at every corner of the limits file, through `signoff sim`, one
+copy of the project and one ngspice thread a worker.
 
 A size is allowed where the phase margin is at least 55 deg at tt and 50 deg at
 every other corner in both phases, and where the next ring peak is at most 70 %
@@ -166,7 +166,10 @@ def signoff_sim(work, bench, corner, needed):
     done = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=3600)
     rows = [line for line in done.stdout.splitlines() if line.startswith('row ')]
     judged = rows and all(re.match(r'row \w+, (met|missed) ', line) for line in rows)
-    log = os.path.join(work, 'build', 'signoff', f'sc_integrator.sim.{bench}', 'spec', bench, corner, 'run.log')
+    folder = os.path.join(work, 'build', 'signoff', f'sc_integrator.sim.{bench}', 'spec', bench, corner)
+    log = os.path.join(folder, 'run.log')
+    if not os.path.exists(log):
+        log = os.path.join(folder, 'command.log')
     if done.returncode not in (0, 1) or not judged or not os.path.exists(log):
         raise RuntimeError(f'{bench} at {corner} in {work} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}')
     with open(log) as f:
@@ -210,6 +213,15 @@ def run_point(mode, c_ff, base_side, corners, workroot):
         for key in SETTLE_KEYS:
             row[f'{key}_{c}'] = settle[key]
 
+    # model against the transistors' own step at tt, both timed from switch-on
+    model_keys = [f'{mode}_model_ns', f'{mode}_transistor_ns', f'{mode}_model_ring']
+    start = time.monotonic()
+    model = signoff_sim(work, 'model', 'tt', model_keys)
+    seconds['model@tt'] = time.monotonic() - start
+    row['model_ns_tt'] = model[f'{mode}_model_ns']
+    row['model_transistor_ns_tt'] = model[f'{mode}_transistor_ns']
+    row['model_ring_tt'] = model[f'{mode}_model_ring']
+
     # loop at every corner
     loop_keys = [f"{m['pm']}_{phase}_deg" for phase in PHASES]
     for c in corners:
@@ -234,6 +246,7 @@ def columns(mode, corners):
     keys = ['cc_ff', 'side_um', 'total_ff']
     keys += [f'{key}_{c}' for c in SETTLE_CORNERS for key in SETTLE_KEYS]
     keys += [f'{pm}_{phase}_deg_{c}' for c in corners for phase in PHASES]
+    keys += ['model_ns_tt', 'model_transistor_ns_tt', 'model_ring_tt']
     return keys
 
 
@@ -259,6 +272,8 @@ def plot(path, mode, rows, corners, chosen):
 
     for c in SETTLE_CORNERS:
         ax[0].plot(cc, [r[f'tsettle_ns_{c}'] for r in rows], 'o-', label=c)
+    ax[0].plot(cc, [r['model_transistor_ns_tt'] for r in rows], 'k.:', label='tt from switch-on')
+    ax[0].plot(cc, [r['model_ns_tt'] for r in rows], 'ks--', mfc='none', label='tt model')
     ax[0].set_ylabel('0.1 % settling (ns)')
     ax[0].legend(fontsize=7)
 

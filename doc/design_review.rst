@@ -74,14 +74,21 @@ still to come, the entry says so and the item stands in ``signoff/pending``.
      - Cc moves to the settled side of the notch, so that the next ring peak is
        at most 70 % of the band. Settle benches and the model use the same
        last-exit settling time.
-     - ``make sweep-cc`` and ``ring_ratio`` of the settle benches; the model
-       test is still to come
+     - ``make sweep-cc`` and ``ring_ratio`` of the settle benches;
+       ``ChosenPointTest`` of ``tests/test_model.py``, in which 5 % of gm2
+       moves the model's settling time by under 5 % in both modes, on the
+       parameters that the model bench reads on the extracted ota at tt
    * - R8
      - The model leaves out the op amp's input capacitance, the gp/gn node
        capacitance and the switch resistance, and reads 20 to 26 % fast.
      - moderate
-     - The model takes these three from block simulations too.
-     - still to come with the model (rows model_fast, model_lp)
+     - The model takes these three from the same simulations as the rest:
+       the input capacitance from the admittance at inn at crossover
+       (52 fF fast at tt), the gp/gn capacitance from the second pole
+       under two loads, and the switch resistance from an AC run of the
+       network in charge transfer (1.18 kohm with the 100 ohm source).
+     - ``ParasiticsTest`` of ``tests/test_model.py`` (dropping either
+       capacitance moves the settling time); rows model_fast, model_lp
    * - R9
      - The settle benches start from an undefined state: charge on Cint, vg and
        the mode latch are left to the operating point.
@@ -166,8 +173,9 @@ run is named.
      - Sinks carry 1.5 times the tail in both modes, with 6 um channels.
        The fold nodes now move by 117 to 159 mV in the fast step and
        237 to 300 mV in the low-power step at the five corners.
-     - ``fold_move_mv`` of settle_fast and settle_lp (no row); the model's
-       own cover is still to come (rows model_fast, model_lp)
+     - ``fold_move_mv`` of settle_fast and settle_lp (no row); the planted
+       ``tests/faults/sinks_low.patch`` (sinks of 24 units), which the
+       model does not follow and which fails row model_fast
    * - R16
      - The model cannot read operating points on the extracted ota, because
        extraction renumbers devices.
@@ -178,7 +186,9 @@ run is named.
        ports so that the settle benches reach them on the extraction.
      - the labels: LVS of the drawn ota (``signoff run signoff/ota.toml``,
        item lvs:ota) and the settle benches' fold-node probes on the
-       extraction; the model is still to come (rows model_fast, model_lp)
+       extraction; the model bench (``model/bench.py``) with the known
+       answers of ``tests/test_model_bench.py``; rows model_fast and
+       model_lp, met at tt, ss_hot and ss_cold on the extraction
    * - R17
      - The 70 % ring rule held at tt alone. Away from tt a ring peak that
        crosses the band moves the last exit by half a ring period.
@@ -186,7 +196,9 @@ run is named.
      - The sweep runs the settle benches at tt, ss_hot and ss_cold and keeps
        only sizes whose next ring peak is at most 70 % of the band at all
        three.
-     - ``make sweep-cc``; the model bench's own ring ratios are still to come
+     - ``make sweep-cc``; the model bench prints the ring ratio of the model
+       and of the transistors in each mode (``*_model_ring``,
+       ``*_transistor_ring``)
    * - R18
      - Table I of "Amplifier slew rate and frequency dependent gain effects
        in switched-capacitor circuits" (Application example) cannot be met with the last
@@ -194,7 +206,10 @@ run is named.
      - moderate
      - The model computes the paper's figures with the corrected equations
        and keeps the last exit as the product figure.
-     - still to come with the model tests
+     - ``TableITest`` of ``tests/test_model.py``: T_s within 2 % in every
+       row, T_set within 5 % at C_f = 1 to 4 pF, and the 5 pF row (+8.2 %)
+       a listed miss; the last exit lies within half a ring period below
+       the paper's settling time
    * - R19
      - The planted circuit fault first planned, the fast-mode Rz switch on
        the wrong phase, costs about 4 deg and escapes the rows.
@@ -226,10 +241,9 @@ run is named.
      - A mode change moves out once by 1.5 to 2 mV, so the first transfer
        after a change reads up to about 0.2 % against 0.02 % elsewhere.
      - minor
-     - The input devices keep 25 um2 of gate. The datasheet will state the
+     - The input devices keep 25 um2 of gate. The datasheet states the
        step with the mode-change rule.
-     - integrate bench (rows function_tt, function); the datasheet is still
-       to come
+     - integrate bench (rows function_tt, function); ``doc/datasheet.rst``
    * - R23
      - The second piece of work as first drafted held more than one step.
      - serious

@@ -293,3 +293,65 @@ R1 = 30 um with R3 = 26 um gave 52.3 deg, but the fast step at ss_cold then
 rang to 0.88 of the band (tsettle 152 ns), past the 70 % rule. R1 = 30 um
 with R3 = 24 um gives 51.8 deg, and the rings stay at 0.31, 0.29 and 0.02
 of the band at tt, ss_hot and ss_cold. Cc is unchanged.
+
+Model fast by a quarter with the output pole alone
+--------------------------------------------------
+
+The first model bench took the second pole from the output admittance of the
+op amp under two loads, the pole of the output node with the inputs at AC
+ground. On the extracted ota at tt that pole sits near 27 MHz, and the model
+settled the fast step in 129 ns against 172 ns on the transistors (about
+-25 %), and the low-power step in 740 ns against 866 ns. The transistors
+overshoot once and then creep into the band over some 40 ns, which points at
+the pole of the current mirror on hp (its top sources carry 288 um2 of gate
+each) and at the fold poles, none of which the two-pole model holds. The loop
+bench's 66.5 deg in transfer against the 72.6 deg that the output pole alone
+gives says the same. The bench now takes the second pole as the equivalent
+pole that gives the measured open-loop phase at the transfer loop's
+crossover, under 2 and 3 pF, and the model agrees within 4 % at tt, ss_hot
+and ss_cold.
+
+Miller form of the two-load fit
+-------------------------------
+
+Fitting 1/w2 = (CL (1 + C1/Cf) + C1) / gm2 to the equivalent pole at two
+loads gave C1 of 5.4 pF (fast) and 27 pF (low power) at tt, because most of
+the extra lag does not scale with the load, and with one Miller resistor
+shorted the fit asked for a negative gm2 and stopped the bench. The fit is
+now w2 = gm2 / (CL + Cx), which holds on every netlist tried, and C1 is the
+gp/gn capacitance that gives the same pole at the transfer load (455 fF fast,
+504 fF low power at tt). gm2 then reads the output conductance gm2 Cf /
+(Cf + C1) of a plain Miller stage, a listed miss of the bench tests.
+
+Planted Rz slip followed by the model
+-------------------------------------
+
+The circuit slip first planned for the model rows was one Miller branch's Rz
+shorted. With the equivalent second pole the model follows the lost phase:
+with R1 shorted on the extracted ota the transistors settle the fast step in
+204 ns and the model in 228 ns, 11.8 % apart, inside the 15 % row. The slip
+taken instead starves the folded cascode in slewing, a large-signal effect
+that no small-signal parameter carries. Sinks of 20 units, like the tail,
+stopped the low-power step at ss_cold on the extraction (``out`` sat at
+1.78 V before the step), so the bench gave no figure there. Sinks of
+24 units, 1.2 times the tail, run at every corner: the fast step then takes
+222 ns against the model's 173 ns at tt (22.3 %) and 198 ns against 143 ns
+at ss_cold (28.0 %), and the planted fault fails row model_fast.
+
+Model noise integrated past crossover
+-------------------------------------
+
+The op amp's input-referred density from ``.noise`` climbs above crossover as
+the open-loop gain falls (42 uV/rtHz at 1 GHz in low power). Integrated over
+one closed-loop pole to 1 GHz it gave 3.9 mV rms per sample in low power.
+The closed loop does not shape the output stage's noise by that pole, so the
+bench integrates only to ten closed-loop bandwidths, which gives 248 uV.
+
+Slew run stalled on the schematic ota
+-------------------------------------
+
+The op amp deck holds its DC loop with 1 Gohm and 1 F, which keeps the loop
+open down to 0.1 Hz. The transient of the slew rate then stopped at its first
+step ("timestep too small") on the schematic ota, though not on the extracted
+one. The slew run lowers the capacitor to 1 pF, because in 3 us the servo node
+still moves by under 10 mV.

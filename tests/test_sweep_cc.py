@@ -192,10 +192,12 @@ class StepTest(unittest.TestCase):
 
     def test_columns(self):
         keys = sweep_cc.columns('fast', CORNERS)
-        for name in ('tsettle_ns_tt', 'ring_ratio_ss_hot', 'err_pct_ss_cold', 'pm_fast_hold_deg_ff_hot'):
+        for name in ('tsettle_ns_tt', 'ring_ratio_ss_hot', 'err_pct_ss_cold', 'pm_fast_hold_deg_ff_hot',
+                     'model_ns_tt', 'model_transistor_ns_tt'):
             self.assertIn(name, keys)
         self.assertNotIn('tsettle_ns_ff_hot', keys)
-        self.assertEqual(len(keys), 3 + 3 * 3 + 2 * 5)
+        self.assertNotIn('model_ns_ss_hot', keys)
+        self.assertEqual(len(keys), 3 + 3 * 3 + 2 * 5 + 3)
 
 
 if __name__ == '__main__':

@@ -1,0 +1,344 @@
+thrift-settle datasheet
+=======================
+
+thrift-settle is the first-stage switched-capacitor integrator of a sensor readout chip on IHP
+SG13G2. It samples ``vin`` on a 1 pF capacitor while ``clk`` is high and adds the charge to a 2 pF
+integrating capacitor while ``clk`` is low, so ``out`` moves by half of ``vin - vref`` in every
+cycle. It runs from 2.7 to 3.6 V over -40 to 125 C, in a fast mode at 1 MHz or a low-power mode at
+125 kHz, and settles to 0.1 % in every charge transfer. The op amp is a PMOS-input folded cascode
+with a class-AB output and a Miller network that switches with the mode.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 2.7 to 3.6 V
+   * - ibias
+     - input
+     - 5 uA reference current, flowing into the pin from a source at vdd
+   * - clk
+     - input
+     - high: sample ``vin`` (phase p1); low: charge transfer (phase p2); 1 MHz in fast mode,
+       125 kHz in low-power mode, 50 % duty cycle
+   * - mode
+     - input
+     - high: fast mode; low: low-power mode; latched at the start of p1
+   * - vcm
+     - input
+     - 1.2 V, the virtual ground and the op amp's common mode
+   * - vin
+     - input
+     - signal, sampled on the bottom plate of Cs at the end of p1
+   * - vref
+     - input
+     - reference, applied to the bottom plate of Cs in p2
+   * - out
+     - output
+     - integrator output, 0.25 V to vdd - 0.25 V, for a next stage of 2 pF
+
+Operation
+---------
+
+In p1 the bottom plate of Cs (1 pF) follows ``vin`` and its top plate sits at ``vcm``. The top-plate
+switch opens first (``p1e``), so the charge is fixed by the top plate alone. In p2 the bottom plate
+goes to ``vref`` and the top plate to the virtual ground, and the op amp moves the charge onto Cint
+(2 pF). A non-overlap gap of a few nanoseconds separates the phases, and the transfer starts about
+7 ns after the falling edge of ``clk``.
+
+The output follows ``out[n] = out[n-1] + (Cs/Cint) (vin[n] - vref[n])``, where ``vin[n]`` is the
+value at the end of p1 and ``vref[n]`` the value in the following p2. As a transfer function from
+the sample instant to ``out`` at the end of p2 this is the non-inverting delayed integrator
+
+.. math::
+
+   H(z) = \frac{C_s}{C_{int}} \, \frac{z^{-1/2}}{1 - z^{-1}}, \qquad \frac{C_s}{C_{int}} = 0.5,
+
+type D of Table 1 in "Analog models for analysis and design of some switch capacitor circuits"
+(section 3), with the half-period delay between sampling and transfer. The DC gain of the op amp,
+over 105 dB at every corner, moves the pole at z = 1 by less than 1e-5.
+
+Mode changes
+............
+
+Each mode has its own bias currents and its own Miller capacitor and nulling resistor. The change
+must follow one rule: ``mode`` rises at least one low-power period (8 us) before the clock speeds up
+to 1 MHz, and falls only after the clock has slowed to 125 kHz. ``mode`` is latched at the start of
+p1, so bias and compensation change while the op amp holds ``out``.
+
+A mode change moves ``out`` once, by up to about 2 mV, because the input pair's gate charge and its
+offset move with the tail current. The first transfer after a change is therefore less accurate
+than the others.
+The integrate bench changes the mode both ways at the margin of the rule, and on the extracted op
+amp the first transfer after the change to fast mode reads 0.07 to 0.16 % (0.139 % at tt) against
+0.01 to 0.04 % for the transfer after it. The first transfer after the change to low power reads
+under 0.04 % at every corner (``signoff sim signoff/sc_integrator.toml integrate``, five corners).
+
+Characteristics
+---------------
+
+Every row is held at five corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,
+-40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C), with the kit's worst-case resistor and
+capacitor corners on the ss and ff corners. The figures come from one run of
+``signoff run signoff/sc_integrator.toml``, in which the op amp is simulated from its drawn
+layout, extracted with capacitance, and the other cells from their schematics with estimated wire
+loads. Min and max are over the corners that the row names, and typ is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 10 10 26
+
+   * - row (bench figure)
+     - limit
+     - min
+     - typ
+     - max
+     - corners, source
+   * - step error, both modes and mode changes (integrate.worst_err_pct)
+     - 0.25 %
+     - 0.111
+     - 0.147
+     - 0.164
+     - five, extracted ota
+   * - settling error at the end of transfer, fast (settle_fast.err_pct)
+     - 0.1 %
+     - 0.0000
+     - 0.0000
+     - 0.0001
+     - five, extracted ota
+   * - settling error at the end of transfer, low power (settle_lp.err_pct)
+     - 0.1 %
+     - 0.0000
+     - 0.0000
+     - 0.0001
+     - five, extracted ota
+   * - DC gain, fast (openloop.a0_fast_db)
+     - 75 dB min
+     - 107.0
+     - 116.6
+     - 144.4
+     - five, extracted ota
+   * - DC gain, low power (openloop.a0_lp_db)
+     - 75 dB min
+     - 105.9
+     - 126.2
+     - 126.2
+     - five, extracted ota
+   * - least gain from 0.25 V to vdd - 0.25 V, fast / low power (openloop.amin_*_db)
+     - 60 dB min
+     - 104.8 / 113.9
+     -
+     -
+     - ss_hot, extracted ota
+   * - phase margin, lower of transfer and hold, fast (loop.pm_fast_deg)
+     - 45 deg min
+     - 51.8
+     - 61.9
+     - 69.6
+     - five, extracted ota
+   * - phase margin, low power (loop.pm_lp_deg)
+     - 45 deg min
+     - 52.5
+     - 62.2
+     - 68.6
+     - five, extracted ota
+   * - input offset, sigma of 30 samples, fast / low power (offset.vos_*_mv)
+     - 3 mV max
+     -
+     - 1.83 / 1.81
+     -
+     - tt, extracted ota
+   * - supply current, fast at 1 MHz (settle_fast.idd_ua)
+     - 200 uA max
+     -
+     - 105.7
+     -
+     - tt, extracted ota
+   * - supply current, low power at 125 kHz (settle_lp.idd_ua)
+     - 45 uA max
+     -
+     - 20.0
+     -
+     - tt, extracted ota
+   * - input noise at 10 kHz, fast (noise.vn_10k_nv), an estimate
+     - 80 nV/rtHz (stretch)
+     -
+     - 56.0
+     -
+     - tt, extracted ota
+   * - model against transistors on 0.1 % settling time, fast (model.fast_err_pct)
+     - 15 % max
+     - 2.27
+     - 3.16
+     - 3.16
+     - tt, ss_hot, ss_cold; model and extracted ota
+   * - model against transistors, low power (model.lp_err_pct)
+     - 15 % max
+     - 0.31
+     - 0.61
+     - 3.82
+     - tt, ss_hot, ss_cold; model and extracted ota
+
+Settling
+--------
+
+The step of the specification takes ``out`` from 0.6 V to 1.8 V (``vin`` 2.4 V, ``vref`` 0 V). The
+0.1 % settling time is the last exit from a band of 1.2 mV around the settled value. The settle
+benches time it from the falling edge of ``clk``, and the model bench from switch-on, about 7 ns
+later. The op amp slews for about half of that time in fast mode and two thirds in low power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - 0.1 % settling, from the clock edge
+     - min
+     - typ
+     - max
+     - transfer window
+   * - fast mode (settle_fast.tsettle_ns)
+     - 151 ns
+     - 180 ns
+     - 229 ns
+     - 500 ns
+   * - low-power mode (settle_lp.tsettle_ns)
+     - 728 ns
+     - 873 ns
+     - 1088 ns
+     - 4 us
+
+These are the five-corner figures of the same sign-off run. The slowest corner leaves 54 % of the
+fast-mode window and 73 % of the low-power window unused.
+
+.. image:: model_transfer_tt.png
+
+The plot shows the error of ``out`` in units of the 0.1 % band during the transfer at tt, from the
+transistors (extracted ota) and from the model, both from the model bench at tt (configuration
+sc_integrator, ``make model-plots``). The grey band is the 0.1 % band and the vertical lines mark
+each last exit.
+
+Compensation
+............
+
+Each mode's Miller capacitor was chosen on the settling curve, among sizes with at least 55 deg of
+phase margin at tt and 50 deg at every corner, and with the next ring peak at most 70 % of the
+band at tt, ss_hot and ss_cold. The sweeps below ran on the schematic (``make sweep-cc``). The black
+curves are the model bench at tt: the model and the transistors' own step, both from switch-on.
+The design uses 750 fF per branch in low power, one step above the low-power sweep's own choice,
+because a fast-mode sweep with 700 fF in C1 and C3 rang past the 70 % rule at ss_cold, and 800 fF
+per branch in fast mode. The fast-mode sweep holds C1 and C3 at 750 fF.
+
+.. image:: sweep_cc_fast.png
+.. image:: sweep_cc_lp.png
+
+Model
+-----
+
+The model follows T. Fülöp, "Amplifier slew rate and frequency dependent gain effects in
+switched-capacitor circuits" (sections "Op amp model for transient analysis" and "Transient
+analysis"): a slewing interval from eq. 23, the underdamped linear response of eq. 27, the hold
+transient of eq. 42 and the finite-gain error, with k = C_I/(C_u + C_I). Its parameters come from
+simulations of the very netlists that the row compares, at the same corner. The second pole is the
+equivalent pole that gives the open-loop phase at the transfer loop's crossover, read under two
+loads, so it also carries the lag of the mirror pole and the nulling resistors. The model bench
+(``model/bench.py``) prints both settling times, the slewing period and the ring ratios.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - model bench at tt
+     - fast
+     - low power
+     - how it is read
+   * - gm1
+     - 134.9 uS
+     - 32.9 uS
+     - unity-gain frequency and Cc
+   * - I0
+     - 20.1 uA
+     - 2.96 uA
+     - slew rate and Cc
+   * - gm2 (output conductance)
+     - 425.7 uS
+     - 124.2 uS
+     - second pole under 2 and 3 pF
+   * - C1 (equivalent gp/gn capacitance)
+     - 455 fF
+     - 504 fF
+     - the same, at the transfer load
+   * - Cc
+     - 1600 fF
+     - 1500 fF
+     - Miller capacitors as drawn, by AC
+   * - op amp input capacitance
+     - 52.0 fF
+     - 44.1 fF
+     - input admittance at crossover
+   * - slewing period (model)
+     - 86.6 ns
+     - 572.1 ns
+     -
+   * - 0.1 % settling: model / transistors
+     - 166.9 / 172.4 ns
+     - 861.0 / 866.3 ns
+     - from switch-on
+
+Cs, Cint, the virtual-ground parasitics (59.6 fF at tt) and the switch resistance (1.18 kohm in series with
+Cs, with the 100 ohm of the ``vref`` source) come from an AC run of the switch network in charge
+transfer.
+
+.. image:: model_corners.png
+
+The model agrees with the transistors within 3.9 % at tt, ss_hot and ss_cold against a limit
+of 15 %. A sizing slip that the model's parameters do not follow parts the two: folding sinks at 1.2
+times the tail nearly starve a cascode branch while the pair slews, and in fast mode the
+transistors then settle 29 % (tt) and 39 % (ss_cold) later than the model predicts
+(``tests/faults/sinks_low.patch``).
+
+Noise
+-----
+
+Both figures are estimates. The ``.noise`` run of the noise bench gives 56.0 nV/rtHz at 10 kHz
+referred to the input, in fast mode at tt. The model adds the sampling and transfer kT/C noise of
+Cs and the op amp's input-referred density from ``.noise``, raised by the noise gain 1/k and
+integrated over one closed-loop pole to ten times its bandwidth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - rms per sample at ``out``, model bench at tt
+     - fast
+     - low power
+   * - kT/C of sampling
+     - 32.2 uV
+     - 32.2 uV
+   * - kT/C of transfer
+     - 30.5 uV
+     - 30.6 uV
+   * - op amp
+     - 251.0 uV
+     - 244.2 uV
+   * - total (referred to ``vin``)
+     - 254.9 uV (510 uV)
+     - 248.2 uV (496 uV)
+
+Area
+----
+
+The drawn op amp covers 33,083 um2 (``ota.area_um2`` of ``signoff run signoff/ota.toml``). The rest
+is not drawn yet, so it is an estimate. Cs and Cint take about 2,300 um2 (three 25.76 um cap_cmim
+units with 1 um around each). ``bias_dist`` takes about 4,000 um2, three times the sum of W (L + 1 um)
+over its devices. The 43 switch units (86 small transistors) and ``nonoverlap`` (62) are counted at
+about 13 and 15 um2 a transistor with taps, some 1,100 and 900 um2. With wiring we expect the whole
+integrator at about 45,000 um2.
+
+.. image:: ota_layout.png

@@ -1,0 +1,15 @@
+* integrator stand-in: out settles toward 1.8 V with one pole once both transfer phases are on
+.subckt sc_integrator vdd vss ibias clk mode vcm vin vref out
+rbias ibias vss 10k
+xphase vdd vss clk p2 p2e phase_stub
+cvg vg vss 100f
+rvg vg vss 1g
+
+* enable, 1 while both phases are above vdd/2
+benable on vss V = (1 + tanh((v(p2) - v(vdd) / 2) / 10m)) * (1 + tanh((v(p2e) - v(vdd) / 2) / 10m)) / 4
+
+* rout against cout plus the deck's own 2 pF sets the pole
+bout vss out I = (1.8 - v(out)) / {rout} * v(on)
+cout out vss 2p
+rleak out vss 1t
+.ends sc_integrator

@@ -54,7 +54,11 @@ schematic (2.34 and 2.27 mV).
 | idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted ota | 20.0 | | | | |
 | noise_fast, stretch (noise.vn_10k_nv, a .noise estimate) | at most 80 nV/rtHz | extracted ota | 56.0 | | | | |
 | idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted ota | 105.7 | | | | |
-| model_fast, model_lp | at most 15 % | not built | | | | | |
+| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 3.16 | 2.27 | 2.74 | | |
+| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 0.61 | 0.31 | 3.82 | | |
+
+The datasheet (`doc/datasheet.rst`) gives every row as min, typ and max with its source, the pins
+and the mode-change rule, settling against the transfer window, noise and area.
 
 The same run printed these figures, which no row holds.
 
@@ -69,6 +73,8 @@ The same run printed these figures, which no row holds.
 | step with vin = vref, injection and offset (integrate.inj_step_pct) | -0.026 % | 0.003 % | -0.002 % | -0.035 % | 0.041 % |
 | phase margin in transfer / hold, fast (loop) | 66.5 / 61.9 | 66.7 / 61.0 | 73.3 / 69.6 | 66.0 / 61.7 | 58.7 / 51.8 |
 | phase margin in transfer / hold, low power (loop) | 66.7 / 62.2 | 65.2 / 59.9 | 71.7 / 68.6 | 67.6 / 63.5 | 59.3 / 52.5 |
+| 0.1 % settling from switch-on, model / transistors, fast (model) | 166.9 / 172.4 ns | 207.1 / 211.9 ns | 162.8 / 167.4 ns | | |
+| 0.1 % settling from switch-on, model / transistors, low power (model) | 861.0 / 866.3 ns | 1080.1 / 1076.8 ns | 860.6 / 828.9 ns | | |
 
 The drawn ota is signed off on its own by `signoff run signoff/ota.toml` (configuration ota, kind
 analog), which ends SIGNOFF PASS: DRC in the kit's deck with no error, an LVS match, the extraction,
@@ -76,11 +82,16 @@ and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.2 dB at t
 ss_hot, 144.4 / 105.9 dB at ff_cold, fast / low power, against at least 75 dB). Its area
 (`ota.area_um2`) is 33,083 um2.
 
-Three planted faults were caught in those runs. `tests/faults/nonoverlap_no_lead.patch` (the early
+Six planted faults were caught in those runs. `tests/faults/nonoverlap_no_lead.patch` (the early
 transfer phase lagging its main phase) fails row function_tt, `tests/faults/miller_c1_to_vss.patch`
 (C1 of the Miller network returned to vss instead of out, in the schematic and in the drawing) fails
 row pm_lp, and `tests/faults/pair_finger_to_inp.patch` (one finger of the input pair's
-common-centroid row drawn as the other device) fails lvs:ota.
+common-centroid row drawn as the other device) fails lvs:ota. `tests/faults/sinks_low.patch`
+(the folding sinks at 1.2 times the tail, 24 units instead of 32, in the schematic and in the
+drawing) fails row model_fast, because a cascode branch is then nearly starved while the pair slews
+and the model's small-signal parameters do not follow that. `tests/faults/model_gm1_halved.patch` and
+`tests/faults/model_feedback_sign.patch` break the model itself and fail its known-answer tests
+(`tests/test_model.py`).
 
 ### Outside CI
 
@@ -92,7 +103,8 @@ schematic before the ota was drawn (see Slew-aware compensation).
 |---|---|
 | `make mismatch` (`doc/mismatch.csv`) | offset over 300 fixed seeds at tt and ss_cold, both modes. The extracted ota reads 1.69 mV (fast) and 1.71 mV (low power) at tt. The schematic rows of the first circuit (2.55 and 2.48 mV) and of the five-corner circuit (1.86 and 1.81 mV) stay in the table. |
 | `make crossings` (`doc/crossings.csv`) | settle_fast, settle_lp, loop, openloop and integrate on the extracted ota at ss/bcs/-40 C/2.7 V, ff/wcs/-40 C/3.6 V and ss/wcs/125 C/3.6 V, with each figure and its row's verdict. Every judged row is met. The least phase margin there is 58.8 deg (low power, ss_cold_bcs). |
-| `make sweep-cc` (`doc/sweep_cc_*.csv`, `.png`) | the Cc sweep below, on the schematic |
+| `make sweep-cc` (`doc/sweep_cc_*.csv`, `.png`) | the Cc sweep below, on the schematic, with the model at tt |
+| `make model-plots` (`doc/model_*.png`, `tests/cases/model_params_tt.json`) | the model bench at tt, ss_hot and ss_cold through `signoff sim`, the datasheet's plots of it, and the tt parameters that `tests/test_model.py` holds the chosen Cc to |
 
 ## Running it
 
@@ -102,12 +114,12 @@ make test    # the netlists, the layout, the LU.b measurement and the known-answ
 ```
 
 Both need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, KLayout with its
-Python module, GNU make, patch and Python 3.11 or later. The sign-off tool `signoff` must be
+Python module, GNU make, patch and Python 3.11 or later with NumPy and SciPy. The sign-off tool `signoff` must be
 installed as well, because the project's sign-off is `signoff run` on each configuration in
 `signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`. Only a run
-whose last line is SIGNOFF PASS is signed off. signoff/ota.toml ends SIGNOFF PASS, and
-signoff/sc_integrator.toml ends SIGNOFF OPEN today, because the items in `signoff/pending` are still
-open. `make sweep-cc` repeats the Cc sweep (about 25 minutes with 6 workers) and needs matplotlib.
+whose last line is SIGNOFF PASS is signed off. Both signoff/ota.toml and signoff/sc_integrator.toml
+end SIGNOFF PASS. `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
+`make model-plots` (about 5 minutes).
 `make mismatch` (about 5 minutes) and `make crossings` (about 5 minutes) write the two other tables
 of the outside-CI runs.
 
@@ -155,9 +167,10 @@ them. That stands under its own key, wide_line_rules, in `signoff/pending`.
 integrator holds. The change must follow one rule: `mode` rises at least one low-power period (8 us)
 before the clock speeds up to 1 MHz, and falls only after the clock has slowed to 125 kHz. The
 integrate bench changes the mode both ways at exactly that margin, with the rising edge 20 ns after a
-low-power p1 edge, and follows it with five fast transfers. The first transfer after each change is the
-worst step of the bench (0.182 % at tt after the change to fast mode, 0.218 % at ff_hot after the
-change to low power), because the input pair's gate charge moves with the tail current. The input
+low-power p1 edge, and follows it with five fast transfers. On the extracted op amp the first transfer
+after the change to fast mode reads 0.07 to 0.16 % (0.139 % at tt) against at most 0.04 % for the
+next, and the first after the change to low power under 0.04 %, because the input pair's gate charge
+moves with the tail current (`signoff sim signoff/sc_integrator.toml integrate`, five corners). The input
 devices keep 25 um2 of gate each for that reason.
 
 ## Slew-aware compensation
@@ -165,39 +178,85 @@ devices keep 25 um2 of gate each for that reason.
 Settling time against Cc is a sawtooth, and its bare minimum sits near 45 degrees of phase margin. The
 sweep (`benches/sweep_cc.py`) therefore keeps to sizes with at least 55 degrees at tt and 50 degrees at
 every corner, in transfer and in hold, and takes the shortest settling time there whose next ring peak
-is at most 70 % of the 0.1 % band at tt, ss_hot and ss_cold, where the model will be compared with
-the transistors. It runs the settle bench at those three corners and the loop bench at the five
-corners for each size.
+is at most 70 % of the 0.1 % band at tt, ss_hot and ss_cold, where the model is compared with the
+transistors. For each size it runs the settle bench at those three corners, the model bench at tt
+and the loop bench at the five corners. The sweep runs every cell from its schematic
+(`signoff sim --schematic`), because a point changes Cc in the schematic alone.
 
 C1 and C3 are all of Cc in low power and were swept first. C2 and C4 are added in fast mode and were
 swept with C1 and C3 at 750 fF. C2 and C4 are held at the rails in low power, so they load out there,
-and the two sweeps depend on each other. The low-power sweep (run with 50 fF in C2 and C4) gives
-700 fF per branch its shortest settling time, with a next ring peak of 0.68 of the band at ss_cold.
-The fast-mode sweep with 700 fF in C1 and C3 then wants 100 fF more, and with that load the same
-700 fF rings to 0.79 at ss_cold and is left out. We take 750 fF per branch in low power (862 ns at
-tt, ring 0.27 at ss_cold), which both sweeps allow and which sits clear of the notch, and the fast-mode
-sweep with it chose 50 fF more per branch, 800 fF in all (178 ns at tt).
+and the two sweeps depend on each other. The first sweep, with the fast-mode Rz at 26 and 22 um of
+rppd, gave 700 fF per branch the shortest low-power settling time (ring 0.68 of the band at ss_cold).
+A fast-mode sweep with 700 fF in C1 and C3 then wanted 100 fF more, and with that load the same
+700 fF rang to 0.79 at ss_cold and was left out. We took 750 fF per branch in low power, which both
+sweeps allowed and which sits clear of the notch, and the fast-mode sweep with it chose 50 fF more
+per branch, 800 fF in all.
 
 ff_hot sets both choices: its hold phase has the least margin, because the bcs capacitors raise
 crossover and the hot output devices lose gm. Rz is 2 to 2.2 times 1/gm of its output device at tt in
-both modes, so the Miller zero stays in the left half-plane there. The sweep ran on the schematic,
-before the ota was drawn, with the fast-mode Rz at 26 and 22 um of rppd. On the extraction the
-wiring on gp, gn, hp and hn took the fast-mode hold margin at ff_hot to 50.1 degrees, and R1 and R3
-were lengthened to 30 and 24 um, which gives 51.8 degrees with Cc unchanged. The sweep itself runs
-every cell from its schematic (`signoff sim --schematic`), because a point changes Cc in the schematic
-alone.
+both modes, so the Miller zero stays in the left half-plane there. On the extraction the wiring on
+gp, gn, hp and hn took the fast-mode hold margin at ff_hot to 50.1 degrees, and R1 and R3 were
+lengthened to 30 and 24 um, which gives 51.8 degrees with Cc unchanged.
+
+The committed sweep is the rerun with R1 and R3 at 30 and 24 um and the model bench at each size.
+The low-power sweep again chooses 700 fF (818 ns at tt, ring 0.56 at ss_cold), and 750 fF reads
+859 ns with a ring of 0.20. The fast-mode sweep with C1 and C3 at 750 fF again chooses 50 fF more
+(178 ns at tt). The fast-mode sweep with 700 fF in C1 and C3 was not rerun. The black curves are the
+model bench at tt, the model (squares) and the transistors' own step timed from switch-on (dots).
+Over the fast-mode sweep the model reads 2 to 5 % short, and in low power it lies within 9 % from
+650 fF up. Below 650 fF, where the margin falls under 50 degrees and ring peaks come near the band,
+it reads up to 21 % long. Both curves have their minimum among the allowed sizes at the same Cc in
+each mode.
 
 ![fast-mode sweep](doc/sweep_cc_fast.png) ![low-power sweep](doc/sweep_cc_lp.png)
 
 The tables are `doc/sweep_cc_fast.csv` and `doc/sweep_cc_lp.csv`.
 
+## Model
+
+`model/settling.py` is the nonlinear two-pole model of T. Fülöp, "Amplifier slew rate and frequency
+dependent gain effects in switched-capacitor circuits": the slewing interval from eq. 23 (solved
+with a bracketing root finder), the underdamped linear response of eq. 27, the hold transient of
+eq. 42 and the finite-gain error, with k = C_I/(C_u + C_I) and the op amp's input capacitance in
+parallel with C_u. It gives the paper's settling time (the first ring peak inside the band) and the
+last exit from the band, which is the product figure. `model/noise.py` estimates the noise per
+sample from the kT/C terms and the op amp's `.noise` density. `tests/test_model.py` holds both to
+known answers and to Table I of the paper's Application example.
+
+The command bench `model` (`model/bench.py`) takes every parameter from simulations of the netlist
+that signoff hands it, at the corner of the run, so on the sign-off run it reads the extracted ota.
+`benches/model_network.sp` gives Cs, Cint, the virtual-ground parasitics, the load, the switch
+resistance and the Miller capacitors as drawn, `benches/model_ota.sp` the op amp's open-loop gain
+and phase under two loads, its input admittance, its slew rate and its noise, and
+`benches/model_step.sp` the transistors' own step in each mode, timed from switch-on.
+`model/extract.py` turns them into parameters: I0 from the slew rate and Cc, gm1 from the
+unity-gain frequency and Cc, and gm2 with the gp/gn capacitance from the second pole under 2 and
+3 pF. That pole is the equivalent one that gives the measured phase at the transfer loop's
+crossover, because the mirror pole on hp and the fold poles add lag that a two-pole model has no
+other place for (see `doc/failures.rst`). Its extractions are held to known answers on small
+circuits in `tests/test_model_bench.py`.
+
+## Logic
+
+The IP has no synthesised logic. The non-overlap generator and the mode latch are transistor cells
+(`xschem/nonoverlap_gen.py` writes `nonoverlap`), simulated in every integrator bench and guarded by
+their own planted fault, so there is no RTL, no gate-level netlist and no OpenROAD flow.
+
 ## Not met or not built
 
-All of these stand in `signoff/pending`, which CI prints.
+Every row of the specification is built and met. `signoff/pending`, which CI prints, keeps one item
+of our own, wide_line_rules: the kit deck's wide-line spacing rules run in signoff's DRC as written,
+with no check of ours beside them.
 
-- The Python model and its bench are not written, so rows model_fast and model_lp fail.
-- The second circuit fault, which moves a model figure, is not planted yet.
-- The datasheet is not written.
+The known-answer tests hold listed misses, which do not fail CI:
+
+- `tests/test_model_bench.py`, `test_output_stage`: on a plain Miller op amp the bench reads gm2 as
+  the output conductance gm2 Cf / (Cf + C1) (441.5 against 500 uS) and C1 as the equivalent gp/gn
+  capacitance at the transfer load (55.8 against 200 fF). The second pole that the model uses is
+  within 0.4 % there.
+- `tests/test_model.py`, the 5 pF row of Table I: the model's settling time is 2.200 us against the
+  paper's 2.034 us (+8.2 %, past the 5 % that the other rows meet). At 5 pF successive ring peaks are
+  1.1 us apart and the paper's figure falls between them.
 
 Margins to watch: the fast-mode phase margin at ff_hot is 51.8 degrees on the extraction against the
 sweep's 50, and the low-power ring at ff_hot is 0.70 of the band, where the 70 % rule does not apply.
@@ -211,5 +270,6 @@ sweep's 50, and the low-power ring at ff_hot is 0.70 of the band, where the 70 %
 | `benches/` | the ngspice decks of every row, the Cc sweep, the mismatch and crossing runs, and the crossings' configuration |
 | `layout/` | the layout script of the ota, its picture script and the LU.b measurement |
 | `signoff/` | the two configurations, the specification's limits (a copy of the locked file) and the pending list |
-| `tests/` | known-answer tests of the benches' measurements and of the scripts, their circuits in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, and the tables and plots of the outside-CI runs |
+| `model/` | the settling and noise model, the model bench and its extractions |
+| `tests/` | known-answer tests of the benches' measurements, of the model and of the scripts, their circuits in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design failures, and the tables and plots of the outside-CI runs |
