@@ -101,8 +101,7 @@ if ring < 0
   let ring = 0
 end
 
-* the transfer from t0, in bands, for the datasheet plots
-let t_plot = time - t0
+* the transfer in bands, for the datasheet plots (model_runs.py takes t0 off the time)
 let e_plot = error / band
 wrdata step_wave e_plot v(out)
 
