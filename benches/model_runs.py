@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from sweep_cc import parse_figures
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = 'signoff/sc_integrator.toml'
 CORNERS = ['tt', 'ss_hot', 'ss_cold']
@@ -34,12 +36,8 @@ def simulate():
 
 def figures(corner):
     path = os.path.join(run_folder(corner), 'command.log')
-    values = {}
     with open(path) as f:
-        for line in f:
-            match = FIGURE.match(line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
+        values = parse_figures(f.read())
     for mode in MODES:
         for key in ('model_ns', 'transistor_ns', 'err_pct'):
             if f'{mode}_{key}' not in values:

@@ -108,8 +108,8 @@ def ota_values(folder, net, Cf):
     k = net['CI'] / (net['Cu'] + net['Cp'] + Cin + net['CI'])
     poles = [extract.second_pole(*curves[load][:2], k)[0] for load in LOADS]
     gm2, Cx = extract.pole_from_two_loads(LOADS[0], poles[0], LOADS[1], poles[1])
-    Cu = net['Cu'] + net['Cp'] + Cin
-    C1 = extract.gp_gn_capacitance(Cx, net['CL'] + Cu * net['CI'] / (Cu + net['CI']), Cf)
+    vg_side = net['Cu'] + net['Cp'] + Cin
+    C1 = extract.gp_gn_capacitance(Cx, net['CL'] + settling.series(vg_side, net['CI']), Cf)
     t, (v,) = extract.read_columns(folder / 'slew', [1])
     sr = extract.slew_rate(t, v, 0.9, 1.5)
     f_noise, (density,) = extract.read_columns(folder / 'noise_in', [1])
