@@ -8,8 +8,8 @@ Ibias vdd ibias 5u
 Vmodeq modeq 0 {vdd*fast}
 Vmodeqb modeqb 0 {vdd*(1-fast)}
 
-xbias vdd 0 ibias modeq modeqb vbp vbpc vbn vbnc vabp vabn bias_dist
-xota vdd 0 inp inn out modeq modeqb vbp vbpc vbn vbnc vabp vabn ota
+xbias vdd 0 ibias modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn bias_dist
+xota vdd 0 inp inn out modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn ota
 
 * The loop is closed at DC only: Rfb and Cfb hold srv, so out sits at 1.2 V + Vset.
 * Vstim drives inn above srv.

@@ -1,5 +1,5 @@
 * Sampling switches, Cs and Cint
-.subckt sc_network vdd vss vin vref vcm vg out p1 p1b p1e p1eb p2 p2b p2e p2eb
+.subckt sc_network vdd vss vin vref vcm vg out p1 p1b p1e p1eb p2 p2b p2e p2eb sr srb
 
 * S1 vin to bottom plate, 12 units
 xs1_1 vin bot p1 p1b vdd vss tgate
@@ -52,10 +52,16 @@ xs4d_4 vg vg p2eb p2e vdd vss tgate
 xs4d_5 vg vg p2eb p2e vdd vss tgate
 xs4d_6 vg vg p2eb p2e vdd vss tgate
 
+* Sr across Cint, 3 units: 20 kohm at ss_cold over 0.25 V to vdd - 0.25 V; a unit's
+* PMOS has three times the NMOS gate area, which balances their channel charge at vg
+xsr_1 vg out sr srb vdd vss tgate
+xsr_2 vg out sr srb vdd vss tgate
+xsr_3 vg out sr srb vdd vss tgate
+
 * Cs one unit, Cint two units, top plates (PLUS) towards vg
 xcs top bot cap_cmim w=25.76u l=25.76u
 xcint_1 vg out cap_cmim w=25.76u l=25.76u
 xcint_2 vg out cap_cmim w=25.76u l=25.76u
 
-xwires vss top bot vg out p1 p1b p1e p1eb p2 p2b p2e p2eb sc_wires
+xwires vss top bot vg out p1 p1b p1e p1eb p2 p2b p2e p2eb sr srb sc_wires
 .ends sc_network

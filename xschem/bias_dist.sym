@@ -12,6 +12,8 @@ B 5 117.5 -52.5 122.5 -47.5 {name=vss dir=inout}
 B 5 -122.5 -72.5 -117.5 -67.5 {name=ibias dir=in}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=modeq dir=in}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=modeqb dir=in}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=off dir=in}
+B 5 -122.5 7.5 -117.5 12.5 {name=offb dir=in}
 B 5 117.5 -32.5 122.5 -27.5 {name=vbp dir=out}
 B 5 117.5 -12.5 122.5 -7.5 {name=vbpc dir=out}
 B 5 117.5 7.5 122.5 12.5 {name=vbn dir=out}
@@ -28,6 +30,10 @@ L 4 -120 -50 -100 -50 {}
 T {modeq} -95 -56 0 0 0.2 0.2 {}
 L 4 -120 -30 -100 -30 {}
 T {modeqb} -95 -36 0 0 0.2 0.2 {}
+L 4 -120 -10 -100 -10 {}
+T {off} -95 -16 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+T {offb} -95 4 0 0 0.2 0.2 {}
 L 4 100 -30 120 -30 {}
 T {vbp} 95 -36 0 1 0.2 0.2 {}
 L 4 100 -10 120 -10 {}

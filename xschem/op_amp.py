@@ -122,9 +122,12 @@ def bias_dist():
     p = P
     nw, nl, pw, pl = p['nunit_w'], p['nunit_l'], p['punit_w'], p['punit_l']
     ports = [('vdd', 'inout'), ('vss', 'inout'), ('ibias', 'in'), ('modeq', 'in'), ('modeqb', 'in'),
+             ('off', 'in'), ('offb', 'in'),
              ('vbp', 'out'), ('vbpc', 'out'), ('vbn', 'out'), ('vbnc', 'out'), ('vabp', 'out'), ('vabn', 'out')]
     d = [
-        mos('n', 'M1', 'ibias', 'ibias', 'vbn', 'vss', nw, nl, 1, 'diode on top of M2 gives ibias its own pin'),
+        mos('p', 'M21', 'ref', 'off', 'ibias', 'vdd', 4, 0.4, 1, 'opens the reference path in power-down, under 20 mV drop at 5 uA'),
+        mos('p', 'M22', 'ibias', 'offb', 'vdd', 'vdd', 2, 0.4, 1, 'pin to vdd in power-down, so the bench current returns to vdd: under 0.1 V at 5 uA'),
+        mos('n', 'M1', 'ref', 'ref', 'vbn', 'vss', nw, nl, 1, 'diode on top of M2 gives the reference its own node'),
         mos('n', 'M2', 'vbn', 'vbn', 'vss', 'vss', 5 * nw, nl, 5, 'vbn diode: 5 units of 4/6, 1 uA each in fast mode'),
         mos('n', 'M3', 'refx', 'vbn', 'vss', 'vss', P['lp_units'] * nw, nl, P['lp_units'], '30 more units in low power: every mirror drops to 1/7'),
         mos('n', 'M4', 'vbn', 'modeqb', 'refx', 'vss', 2, 0.45, 1, 'low-power switch, under 10 mV drop at 4.3 uA'),
@@ -144,6 +147,12 @@ def bias_dist():
         mos('p', 'M14', 'sp', 'sp', 'vdd', 'vdd', p['op_w'], p['op_l'], 1, 'one finger of the output PMOS (10): Iq about 10 x 2.1 uA'),
         mos('p', 'M15', 'vabp', 'vabp', 'sp', 'vdd', p['abp_w'], p['abp_l'], 1, 'one finger of the floating PMOS (5 in ab_output)'),
         mos('n', 'M16', 'vabp', 'vbn', 'vss', 'vss', 2 * nw, nl, 2, '2 units of vbn: 2 / 0.29 uA out of the vabp stack'),
+        mos('n', 'M23', 'vbn', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: vbn to vss, sinks and mirrors off'),
+        mos('n', 'M24', 'vbnc', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: NMOS cascodes off'),
+        mos('n', 'M25', 'vabn', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: floating NMOS off'),
+        mos('p', 'M26', 'vbp', 'offb', 'vdd', 'vdd', 0.6, 0.4, 1, 'power-down: tail and vbp mirrors off'),
+        mos('p', 'M27', 'vbpc', 'offb', 'vdd', 'vdd', 0.6, 0.4, 1, 'power-down: PMOS cascodes off'),
+        mos('p', 'M28', 'vabp', 'offb', 'vdd', 'vdd', 0.6, 0.4, 1, 'power-down: floating PMOS off'),
     ]
     return 'bias_dist', ports, d
 
@@ -172,7 +181,7 @@ def fc_stage():
 def ab_output():
     p = P
     ports = [('vdd', 'inout'), ('vss', 'inout'), ('gp', 'in'), ('gn', 'in'), ('hp', 'inout'), ('hn', 'inout'),
-             ('out', 'out'), ('vabp', 'in'), ('vabn', 'in')]
+             ('out', 'out'), ('vabp', 'in'), ('vabn', 'in'), ('off', 'in'), ('offb', 'in')]
     opw = p['op_w'] * p['op_ng']
     onw = p['on_w'] * p['on_ng']
     d = [
@@ -182,6 +191,8 @@ def ab_output():
         mos('n', 'M4', 'gp', 'vabn', 'gn', 'vss', p['abn_w'] * p['abn_ng'], p['abn_l'], p['abn_ng'], 'floating NMOS: 5 fingers of the bias replica, about 10.7 uA, half the branch'),
         mos('p', 'M5', 'hn', 'vabp', 'hp', 'vdd', p['abp_w'] * p['abp_ng'], p['abp_l'], p['abp_ng'], 'twin of M3, keeps the hp/hn branch like gp/gn'),
         mos('n', 'M6', 'hp', 'vabn', 'hn', 'vss', p['abn_w'] * p['abn_ng'], p['abn_l'], p['abn_ng'], 'twin of M4, keeps the hp/hn branch like gp/gn'),
+        mos('p', 'M7', 'gp', 'offb', 'vdd', 'vdd', 0.6, 0.4, 1, 'power-down: output PMOS off, out high-impedance'),
+        mos('n', 'M8', 'gn', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: output NMOS off'),
     ]
     return 'ab_output', ports, d
 

@@ -1,5 +1,5 @@
 * two-stage Miller op amp, behavioral
-.subckt ota vdd vss inp inn out modeq modeqb vbp vbpc vbn vbnc vabp vabn
+.subckt ota vdd vss inp inn out modeq modeqb off offb vbp vbpc vbn vbnc vabp vabn
 * first stage, limited at i0
 b1 g vss I = {i0} * tanh({gm1} * (v(inp) - v(inn)) / {i0})
 r1 g vss {r1}

@@ -1,5 +1,5 @@
 * integrator stand-in: out rings toward 1.8 V through two gm-C stages once both phases are on
-.subckt sc_integrator vdd vss ibias clk mode vcm vin vref out
+.subckt sc_integrator vdd vss ibias clk mode rst pd vcm vin vref out
 rbias ibias vss 10k
 xphase vdd vss clk p2 p2e phase_stub
 cvg vg vss 100f
