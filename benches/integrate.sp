@@ -16,6 +16,10 @@ Rclk clk_c clk 200
 * low-power p1 edge, so it is latched on the first 1 MHz edge 8 us later
 Vmode mode_src 0 PWL(0 {vdd} 6.02u {vdd} 6.022u 0 38.02u 0 38.022u {vdd})
 Rmode mode_src mode 200
+Vrst rst_src 0 0
+Rrst rst_src rst 200
+Vpd pd_src 0 0
+Rpd pd_src pd 200
 
 * vin changes in the transfer before each sample, vref in the sample
 * before each transfer
@@ -38,11 +42,12 @@ Rvcm vcm_src vcm 100
 .include $ROOT/spice/sc_wires.spice
 .include $ROOT/spice/sc_network.spice
 .include $ROOT/spice/sc_integrator.spice
-xdut vdd 0 ibias clk mode vcm vin vref out sc_integrator
+xdut vdd 0 ibias clk mode rst pd vcm vin vref out sc_integrator
 * next stage
 Cload out 0 2p
 
-.ic v(out)=0.6 v(xdut.vg)=1.2
+* reset latch open and wake count full
+.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.rq)=0 v(xdut.xphase.ws1)=0 v(xdut.xphase.ws2)=0 v(xdut.xphase.ws3)=0 v(xdut.xphase.ws4)=0
 
 .control
 set num_threads=1

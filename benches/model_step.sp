@@ -17,6 +17,10 @@ Vclk clk_src 0 PULSE(0 {vdd} {tstart} 2n 2n {tp1} {tp1+2n+tp2})
 Rclk clk_src clk 200
 Vmode mode_src 0 {vdd*fast}
 Rmode mode_src mode 200
+Vrst rst_src 0 0
+Rrst rst_src rst 200
+Vpd pd_src 0 0
+Rpd pd_src pd 200
 
 Vvin vin_src 0 2.4
 Rvin vin_src vin 1k
@@ -28,11 +32,11 @@ Rvcm vcm_src vcm 100
 .include $ROOT/spice/sc_wires.spice
 .include $ROOT/spice/sc_network.spice
 .include $ROOT/spice/sc_integrator.spice
-xdut vdd 0 ibias clk mode vcm vin vref out sc_integrator
+xdut vdd 0 ibias clk mode rst pd vcm vin vref out sc_integrator
 * next stage
 Cload out 0 2p
 
-.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.sl)={vdd*(1-fast)}
+.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.sl)={vdd*(1-fast)} v(xdut.xphase.rq)=0 v(xdut.xphase.ws1)=0 v(xdut.xphase.ws2)=0 v(xdut.xphase.ws3)=0 v(xdut.xphase.ws4)=0
 
 .control
 set num_threads=1

@@ -12,6 +12,10 @@ Vclk clk_src 0 PULSE(0 {vdd} 2u 2n 2n {tp1} {tp1+2n+tp2})
 Rclk clk_src clk 200
 Vmode mode_src 0 {vdd}
 Rmode mode_src mode 200
+Vrst rst_src 0 0
+Rrst rst_src rst 200
+Vpd pd_src 0 0
+Rpd pd_src pd 200
 
 Vvin vin_src 0 2.4
 Rvin vin_src vin 1k
@@ -23,12 +27,13 @@ Rvcm vcm_src vcm 100
 .include $ROOT/spice/sc_wires.spice
 .include $ROOT/spice/sc_network.spice
 .include $ROOT/spice/sc_integrator.spice
-xdut vdd 0 ibias clk mode vcm vin vref out sc_integrator
+xdut vdd 0 ibias clk mode rst pd vcm vin vref out sc_integrator
 * next stage
 Cload out 0 2p
 
-* the mode latch starts in the mode under test; it powers up either way
-.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.sl)=0
+* the mode latch starts in the mode under test, the reset latch open and the wake
+* count full; each powers up either way
+.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.sl)=0 v(xdut.xphase.rq)=0 v(xdut.xphase.ws1)=0 v(xdut.xphase.ws2)=0 v(xdut.xphase.ws3)=0 v(xdut.xphase.ws4)=0
 
 .control
 set num_threads=1

@@ -4,10 +4,10 @@ from pathlib import Path
 
 OUT = Path(__file__).resolve().parent / 'nonoverlap.sch'
 
-PORTS = [('iopin','vdd'),('iopin','vss'),('ipin','clk'),('ipin','mode'),
+PORTS = [('iopin','vdd'),('iopin','vss'),('ipin','clk'),('ipin','mode'),('ipin','rst'),('ipin','pd'),
          ('opin','p1'),('opin','p1b'),('opin','p1e'),('opin','p1eb'),
          ('opin','p2'),('opin','p2b'),('opin','p2e'),('opin','p2eb'),
-         ('opin','modeq'),('opin','modeqb')]
+         ('opin','modeq'),('opin','modeqb'),('opin','sr'),('opin','srb'),('opin','off'),('opin','offb')]
 
 LN, LP = '0.45u', '0.4u'
 lines = ['v {xschem version=3.4.7 file_version=1.2}','G {}','K {}','V {}','S {}','E {}',
@@ -43,6 +43,31 @@ def nor2(tag, x, y, a, b, z, wn, wp, note):
     mos('n', f'MN{tag}a', x+300, y+160, z, a, 'vss', wn, note)
     mos('n', f'MN{tag}b', x+600, y+160, z, b, 'vss', wn, note)
 
+def nor3(tag, x, y, a, b, c, z, wn, wp, note):
+    mos('p', f'MP{tag}a', x, y, f'{tag.lower()}_s1', a, 'vdd', wp, note)
+    mos('p', f'MP{tag}b', x, y+160, f'{tag.lower()}_s2', b, f'{tag.lower()}_s1', wp, note)
+    mos('p', f'MP{tag}c', x, y+320, z, c, f'{tag.lower()}_s2', wp, note)
+    mos('n', f'MN{tag}a', x+300, y+160, z, a, 'vss', wn, note)
+    mos('n', f'MN{tag}b', x+600, y+160, z, b, 'vss', wn, note)
+    mos('n', f'MN{tag}c', x+600, y+480, z, c, 'vss', wn, note)
+
+def nand2(tag, x, y, a, b, z, wn, wp, note):
+    mos('p', f'MP{tag}a', x, y, z, a, 'vdd', wp, note)
+    mos('p', f'MP{tag}b', x+300, y, z, b, 'vdd', wp, note)
+    mos('n', f'MN{tag}a', x, y+160, z, a, f'{tag.lower()}_s', wn, note)
+    mos('n', f'MN{tag}b', x+300, y+160, f'{tag.lower()}_s', b, 'vss', wn, note)
+
+def aoi211(tag, x, y, a, b, c, d, z, wn, wp, note):
+    # z = !(a + b + c d)
+    mos('p', f'MP{tag}a', x, y, f'{tag.lower()}_s1', a, 'vdd', wp, note)
+    mos('p', f'MP{tag}b', x, y+160, f'{tag.lower()}_s2', b, f'{tag.lower()}_s1', wp, note)
+    mos('p', f'MP{tag}c', x, y+320, z, c, f'{tag.lower()}_s2', wp, note)
+    mos('p', f'MP{tag}d', x+300, y+320, z, d, f'{tag.lower()}_s2', wp, note)
+    mos('n', f'MN{tag}a', x+600, y+160, z, a, 'vss', wn, note)
+    mos('n', f'MN{tag}b', x+900, y+160, z, b, 'vss', wn, note)
+    mos('n', f'MN{tag}c', x+1200, y+160, z, c, f'{tag.lower()}_s3', wn, note)
+    mos('n', f'MN{tag}d', x+1500, y+160, f'{tag.lower()}_s3', d, 'vss', wn, note)
+
 def tg(tag, x, y, a, b, on, onb, note):
     mos('n', f'MN{tag}', x, y, a, on, b, 0.3, note)
     mos('p', f'MP{tag}', x+300, y, b, onb, a, 0.6, note)
@@ -52,16 +77,31 @@ def tg(tag, x, y, a, b, on, onb, note):
 S = dict(dly=(0.3,0.6), dlyl='1.5u', ci=(0.3,0.6), nor=(0.3,1.2), early1=(0.6,1.5), early2=(0.6,1.5), drv=(0.6,1.5), drve1=(0.6,1.5), drve2=(0.6,1.5), ff=(0.3,0.6), ffo=(0.6,1.5))
 ND = 4
 
+# wake-up counts of p1 edges, from the wake bench at ss_cold with margin
+FAST_COUNT = 4
+LOW_POWER_COUNT = 2
+WAKE_STAGES = max(FAST_COUNT, LOW_POWER_COUNT)
+
 def build():
     ci, nor, n1, n2, drv, e1, e2, ff, ffo = (S[k] for k in ('ci','nor','early1','early2','drv','drve1','drve2','ff','ffo'))
-    text(0, -700, 'clock input')
-    inv('CK', 0, -600, 'clk', 'clkb', *ci, 'min, input buffer')
+    text(0, -1300, 'power-down buffers')
+    inv('PD1', 0, -1200, 'pd', 'offb', *S['ffo'], 'drives the PMOS pulls')
+    inv('PD2', 300, -1200, 'offb', 'off', *S['ffo'], 'drives the NMOS pulls and the latch sets')
 
-    for ph, other, start, y in (('1', '2', 'clkb', -100), ('2', '1', 'clk', 900)):
+    text(0, -700, 'clock input')
+    text(0, -760, 'The first gate that clk drives is gated by off, so a running clock draws no supply current in power-down.', 0.25)
+    nor2('CKG', 0, -600, 'off', 'clk', 'clkb', *ci, 'off on the vdd side of the series pair')
+    inv('CK', 900, -600, 'clkb', 'ck', *ci, 'min, clock for phase 2')
+
+    for ph, other, start, y in (('1', '2', 'clkb', -100), ('2', '1', 'ck', 900)):
         a, d1, d2 = f'a{ph}', f'a{ph}b', f'a{ph}d'
         text(0, y-100, f'phase {ph}')
         text(600, y-100, f'p{ph}e is a{ph} buffered, so it leads p{ph} on both edges: the top plate is connected before the bottom plate moves.', 0.25)
-        nor2(f'NOR{ph}', 0, y, start, f'p{other}', a, *nor, 'P in series, 4x N')
+        if ph == '1':
+            # off holds a1 low, and ck holds a2 low, so both phases are open in power-down
+            nor3('NOR1', 0, y, 'off', start, 'p2', a, nor[0], 1.8, 'P in series, 6x N')
+        else:
+            nor2(f'NOR{ph}', 0, y, start, f'p{other}', a, *nor, 'P in series, 4x N')
         chain = [a] + [f'{a}_{k}' for k in range(1, ND)] + [d2]
         chain[1] = d1
         for k in range(ND):
@@ -87,6 +127,43 @@ def build():
     tg('TS2', 1200, y+400, 'slf', 'sl', 'a1b', 'a1', 'min, latch')
     inv('QB', 1800, y+320, 'slb', 'modeqb', *ffo, 'drives bias and Miller switch gates')
     inv('Q', 2100, y+320, 'modeqb', 'modeq', *ffo, 'drives bias and Miller switch gates')
+
+    y = 2900
+    text(0, y-100, 'reset latch, rising a1, set by off')
+    text(0, y-160, 'Held set while the wake count runs, and through an edge that changes modeq, so Cint is never released on a moving bias.', 0.25)
+    tg('TX1', 0, y-400, 'msb', 'change', 'modeq', 'modeqb', 'min, mode change pending')
+    tg('TX2', 600, y-400, 'msf', 'change', 'modeqb', 'modeq', 'min, mode change pending')
+    aoi211('RD', 0, y, 'rst', 'busy', 'rq', 'change', 'rdb', 0.3, 1.2, 'min, rst or busy or held')
+    inv('RD2', 1800, y+160, 'rdb', 'rd', *ff, 'min, latch input')
+    y += 700
+    tg('TR1', 0, y, 'rd', 'rm', 'a1b', 'a1', 'min, latch')
+    inv('R1', 600, y-80, 'rm', 'rmb', *ff, 'min, latch')
+    inv('R2', 900, y-80, 'rmb', 'rmf', *ff, 'min, latch')
+    tg('TR2', 1200, y, 'rmf', 'rm', 'a1', 'a1b', 'min, latch')
+    tg('TR3', 0, y+400, 'rmb', 'rs', 'a1', 'a1b', 'min, latch')
+    inv('R3', 600, y+320, 'rs', 'rq', *ff, 'min, latch, rq high in reset')
+    nor2('R4', 900, y+320, 'rq', 'off', 'rsf', *ff, 'off sets the latch')
+    tg('TR4', 2100, y+400, 'rsf', 'rs', 'a1b', 'a1', 'min, latch')
+    inv('SRB', 2700, y+320, 'rq', 'srb', *ff, 'drives 3 switch units')
+    inv('SR', 3000, y+320, 'srb', 'sr', *ff, 'drives 3 switch units')
+
+    y += 1000
+    text(0, y-100, 'wake count, rising a1, cleared by off')
+    text(0, y-160, 'Stage k is high from the k-th p1 edge after pd falls; busy holds reset for FAST_COUNT edges in fast mode and LOW_POWER_COUNT in low power.'
+         .replace('FAST_COUNT', str(FAST_COUNT)).replace('LOW_POWER_COUNT', str(LOW_POWER_COUNT)), 0.25)
+    for k in range(1, WAKE_STAGES + 1):
+        d = 'vdd' if k == 1 else f'wq{k-1}'
+        tg(f'TW{k}1', 0, y, d, f'wm{k}', 'a1b', 'a1', 'min, latch')
+        inv(f'W{k}1', 600, y-80, f'wm{k}', f'wmb{k}', *ff, 'min, latch')
+        inv(f'W{k}2', 900, y-80, f'wmb{k}', f'wmf{k}', *ff, 'min, latch')
+        tg(f'TW{k}2', 1200, y, f'wmf{k}', f'wm{k}', 'a1', 'a1b', 'min, latch')
+        tg(f'TW{k}3', 1800, y, f'wmb{k}', f'ws{k}', 'a1', 'a1b', 'min, latch')
+        inv(f'W{k}3', 2400, y-80, f'ws{k}', f'wq{k}', *ff, 'min, latch')
+        nand2(f'W{k}4', 2700, y-80, f'wq{k}', 'offb', f'wsf{k}', *ff, 'offb clears the stage')
+        tg(f'TW{k}4', 3300, y, f'wsf{k}', f'ws{k}', 'a1b', 'a1', 'min, latch')
+        y += 500
+    tg('TB1', 0, y, f'wsf{FAST_COUNT}', 'busy', 'modeq', 'modeqb', 'min, fast-mode count')
+    tg('TB2', 600, y, f'wsf{LOW_POWER_COUNT}', 'busy', 'modeqb', 'modeq', 'min, low-power count')
 
 
 if __name__ == '__main__':
