@@ -334,7 +334,7 @@ integrated over one closed-loop pole to ten times its bandwidth.
 Area
 ----
 
-The drawn op amp covers 33,083 um2 (``ota.area_um2`` of ``signoff run signoff/ota.toml``). The rest
+The drawn op amp covers 33,309 um2 (``ota.area_um2`` of ``signoff run signoff/ota.toml``). The rest
 is not drawn yet, so it is an estimate. Cs and Cint take about 2,300 um2 (three 25.76 um cap_cmim
 units with 1 um around each). ``bias_dist`` takes about 4,000 um2, three times the sum of W (L + 1 um)
 over its devices. The 43 switch units (86 small transistors) and ``nonoverlap`` (62) are counted at

@@ -90,7 +90,13 @@ for net in TRUNKS:
     TRUNK_X[net] = x + half
     x += 2 * half + 0.8
 X_ROWS = x + 1.5
-TRUNK_Y = {net: [] for net in TRUNKS}
+
+# off and offb reach only the output rows, high up, so they take the columns of inp and inn,
+# whose trunks end at the pair row
+SHARED = {'off': 'inp', 'offb': 'inn'}
+for net, owner in SHARED.items():
+    TRUNK_X[net] = TRUNK_X[owner]
+TRUNK_Y = {net: [] for net in TRUNKS + list(SHARED)}
 P_ROWS = []
 
 
@@ -119,7 +125,8 @@ def row(y0, kind, units, tracks, gates):
 
     units: (w per finger, l, ng, gate, source, drain) with stripes source, drain, source...
     tracks: net -> y of its Metal2 track, from the activ bottom (negative: below the activ)
-    gates: gate nets from the lowest bus up
+    gates: gate nets from the lowest bus up; a stripe on one of them with no track of its own
+    rises on Metal1 straight to that bus
     """
     model = 'pmosHV' if kind == 'p' else 'nmosHV'
     depth = max([0.0] + [-t for t in tracks.values()])
@@ -139,11 +146,15 @@ def row(y0, kind, units, tracks, gates):
         for k, stripe in enumerate(stripes):
             net = source if k % 2 == 0 else drain
             xc = stripe.center().x
-            ty = y_act + tracks[net]
-            if ty < y_act:
-                box('m1', stripe.left, ty - 0.2, stripe.right, stripe.top)
-            via('via1', xc, ty)
             spans[net].append(xc)
+            if net not in tracks:
+                bus_y = y_act + height + GATE_STEP * (1 + gates.index(net))
+                box('m1', stripe.left, stripe.bottom, stripe.right, bus_y + 0.13)
+                continue
+            ty = y_act + tracks[net]
+            if ty - 0.2 < stripe.bottom or ty + 0.2 > stripe.top:
+                box('m1', stripe.left, min(ty - 0.2, stripe.bottom), stripe.right, max(ty + 0.2, stripe.top))
+            via('via1', xc, ty)
         gate_y = y_act + height + GATE_STEP * (1 + gates.index(gate))
         for finger in fingers:
             xc = finger.center().x
@@ -210,7 +221,9 @@ for _ in range(4):
 y = row(y, 'n', pair('ABBAAB', NCAS_A, NCAS_B), {'fh': 1.0, 'fg': 3.0, 'hn': 6.0, 'gn': 8.5}, ['vbnc'])
 y = row(y, 'n', pair('ABABABABAB', NFLT_A, NFLT_B), {'gp': -0.6, 'gn': -1.3, 'hn': -2.0, 'hp': -2.7},
         ['vabn'])
-y = row(y, 'n', [(1.6, 0.6, 10, 'gn', 'vss', 'out')], {'vss': 0.4, 'out': 1.2}, ['gn'])  # ab M2
+y = row(y, 'n', [(0.3, 0.45, 1, 'off', 'vss', 'gn'),     # ab M8, power-down pull on gn
+                 (1.6, 0.6, 10, 'gn', 'vss', 'out')],    # ab M2
+        {'vss': 0.4, 'out': 1.2}, ['gn', 'off'])
 y = row(y, 'n', [(6, 0.45, 1, 'modeq', 'xn', 'yn'),     # miller M4, fast-mode Rz switch
                  (3, 0.45, 1, 'modeq', 'yn', 'zn'),     # miller M5, adds C4 in fast mode
                  (1, 0.45, 1, 'modeqb', 'vss', 'zn')],  # miller M6, holds C4 in low power
@@ -221,7 +234,9 @@ y = row(y, 'p', [(10, 0.4, 2, 'modeqb', 'xp', 'yp'),    # miller M1
                  (10, 0.4, 1, 'modeqb', 'yp', 'zp'),    # miller M2
                  (2, 0.4, 1, 'modeq', 'vdd', 'zp')],    # miller M3
         {'xp': -0.6, 'yp': -1.3, 'zp': -2.0, 'vdd': -2.7}, ['modeqb', 'modeq'])
-y = row(y, 'p', [(4.8, 0.6, 10, 'gp', 'vdd', 'out')], {'vdd': 1.0, 'out': 3.6}, ['gp'])  # ab M1
+y = row(y, 'p', [(0.6, 0.4, 1, 'offb', 'vdd', 'gp'),     # ab M7, power-down pull on gp
+                 (4.8, 0.6, 10, 'gp', 'vdd', 'out')],    # ab M1
+        {'vdd': 1.0, 'out': 3.6}, ['gp', 'offb'])
 y = row(y, 'p', pair('ABABABABAB', PFLT_A, PFLT_B), {'gp': 0.5, 'gn': 1.5, 'hn': 2.5, 'hp': 3.5},
         ['vabp'])
 y = row(y, 'p', pair('ABBAABBA', PCAS_A, PCAS_B), {'hp': 0.6, 'th': 2.6, 'tg': 5.0, 'gp': 7.2},
@@ -292,11 +307,15 @@ for size, top_net, bottom_net in CAPS:
 
 # trunks and labels
 
-LABELS = ['vdd', 'vss', 'inp', 'inn', 'out', 'modeq', 'modeqb', 'vbp', 'vbpc', 'vbn', 'vbnc',
-         'vabp', 'vabn', 'gp', 'gn', 'hp', 'hn', 'fg', 'fh']
+LABELS = ['vdd', 'vss', 'inp', 'inn', 'out', 'modeq', 'modeqb', 'off', 'offb', 'vbp', 'vbpc', 'vbn',
+          'vbnc', 'vabp', 'vabn', 'gp', 'gn', 'hp', 'hn', 'fg', 'fh']
 for net, ys in TRUNK_Y.items():
     if not ys:
         raise RuntimeError(f'trunk {net} has no connection')
+for net, owner in SHARED.items():
+    if min(TRUNK_Y[net]) < max(TRUNK_Y[owner]) + 2.0 and min(TRUNK_Y[owner]) < max(TRUNK_Y[net]) + 2.0:
+        raise RuntimeError(f'trunks {owner} and {net} meet in their shared column')
+for net, ys in TRUNK_Y.items():
     x = TRUNK_X[net]
     half = 0.5 if net in WIDE else 0.2
     box('m3', x - half, min(ys) - 0.2, x + half, max(ys) + 0.2)

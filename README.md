@@ -80,7 +80,7 @@ The drawn ota is signed off on its own by `signoff run signoff/ota.toml` (config
 analog), which ends SIGNOFF PASS: DRC in the kit's deck with no error, an LVS match, the extraction,
 and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.2 dB at tt, 113.3 / 118.5 dB at
 ss_hot, 144.4 / 105.9 dB at ff_cold, fast / low power, against at least 75 dB). Its area
-(`ota.area_um2`) is 33,083 um2.
+(`ota.area_um2`) is 33,309 um2.
 
 Six planted faults were caught in those runs. `tests/faults/nonoverlap_no_lead.patch` (the early
 transfer phase lagging its main phase) fails row function_tt, `tests/faults/miller_c1_to_vss.patch`
@@ -143,16 +143,21 @@ channel. From the bottom up:
 |---|---|---|
 | NWell of their own | tail (fc M1), input pair (fc M2, M3) | pair ABBAABBA, one finger each in one orientation, a dummy at each end |
 | PWell | sinks (fc M10, M11), NMOS cascodes (fc M8, M9) | ABBAABBA in four rows, ABBAAB, two-finger units |
-| PWell | floating NMOS and twin (ab M4, M6), output NMOS (ab M2), NMOS Miller switches | ABAB... one finger each |
-| NWell | PMOS Miller switches, output PMOS (ab M1), floating PMOS and twin (ab M3, M5) | ABAB... one finger each |
+| PWell | floating NMOS and twin (ab M4, M6), output NMOS (ab M2) with its power-down pull (ab M8), NMOS Miller switches | ABAB... one finger each |
+| NWell | PMOS Miller switches, output PMOS (ab M1) with its power-down pull (ab M7), floating PMOS and twin (ab M3, M5) | ABAB... one finger each |
 | NWell | PMOS cascodes (fc M6, M7), top sources (fc M4, M5) | ABBAABBA, two-finger units |
 
 The tail and the pair sit below the sinks so that the fold nodes stay short, and the trunks of gp,
 gn, hp, hn, fg and fh have a supply or bias line on each side. Each Miller resistor is two equal rppd bars in
 series, and each cap_cmim has its own Metal5 bottom plate on out, with its top plate (TopMetal1, the
 first terminal) on the branch node. The two branches are drawn alike. The labels are the ports in
-the schematic's order (vdd vss inp inn out modeq modeqb vbp vbpc vbn vbnc vabp vabn) and the inner
-nets gp, gn, hp, hn, fg and fh that benches and the model probe.
+the schematic's order (vdd vss inp inn out modeq modeqb off offb vbp vbpc vbn vbnc vabp vabn) and the
+inner nets gp, gn, hp, hn, fg and fh that benches and the model probe.
+
+The power-down pulls M7 and M8 stand at the channel end of the output rows. Each drain rises on Metal1
+straight into the gp or gn gate bus of its row, and the gate takes a bus of its own above it. The
+off and offb trunks are short and reuse the columns of inp and inn, whose trunks end at the pair
+row far below. The script stops if two trunks in one column come within 2 um.
 
 The kit's LU.b check flags an N+ transistor only where it touches no 20 um zone around a tie, so
 `layout/lu_b.py` measures the rule as written: the largest distance from any point of N+ Activ in
