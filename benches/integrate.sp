@@ -65,6 +65,8 @@ end
 * step error at the end of each transfer against (Cs/Cint)(vin - vref)
 compose tend values 3u 4u 5u 6u 14u 22u 30u 38u 46u 47u 48u 49u 50u 51u
 compose ideal values 1.2 (-1.2) 0.6 (-0.6) 1.2 (-1.2) 1.2 (-0.6) (-0.6) 1.2 (-1.2) 0.6 (-0.6) 0
+let vend = vector(14)
+let errors = vector(14)
 let vprev = v0
 let worst = 0
 let k = 0
@@ -77,13 +79,41 @@ while k < 14
   if errk > worst
     let worst = errk
   end
+  let vend[k] = vk
+  let errors[k] = errk
   let vprev = vk
   let k = k + 1
+end
+
+* first transfer after each mode change (latched at 14 us and at 46 us)
+let mode_step = errors[5]
+if errors[9] > mode_step
+  let mode_step = errors[9]
+end
+
+* out through the hold after +1.2 V and -1.2 V transfers, away from the mode
+* changes: steps 0, 1, 9 and 10 in fast mode, 6 and 5 in low power
+compose held values 0 1 9 10 6 5
+compose hold_end values 3.49u 4.49u 47.49u 48.49u 33.99u 25.99u
+let hold_worst = 0
+let j = 0
+while j < 6
+  let k = held[j]
+  let th = hold_end[j]
+  meas tran vhold find v(out) at=$&th
+  let move = 100 * abs(vhold - vend[k]) / 1.2
+  echo "hold after step $&k: out moves $&move %"
+  if move > hold_worst
+    let hold_worst = move
+  end
+  let j = j + 1
 end
 
 * the last step has vin = vref, so it is charge injection plus offset
 let inj = 100 * step / 1.2
 echo "worst_err_pct = $&worst"
 echo "inj_step_pct = $&inj"
+echo "mode_step_pct = $&mode_step"
+echo "hold_step_pct = $&hold_worst"
 .endc
 .end
