@@ -65,11 +65,21 @@ test: netlist check-benches
 sweep-cc: netlist
 	$(PYTHON) benches/sweep_cc.py
 
-crossings: netlist
-	$(PYTHON) benches/crossings.py
+JOBS ?= 2
 
-mismatch: netlist
-	$(PYTHON) benches/mismatch.py
+# shortest benches at the three crossing corners of benches/crossings.toml
+crossings: BENCHES = settle_fast settle_lp loop openloop integrate
+crossings: CORNERS = ss_cold_bcs,ff_cold_wcs,ss_hot_hv
+crossings: netlist layout
+	$(PYTHON) benches/record.py $@ doc/crossings.csv signoff sim benches/crossings.toml $(BENCHES) \
+		--corner $(CORNERS) -j $(JOBS) --out build/crossings
+
+# offset over fixed-seed mismatch samples
+mismatch: CORNERS = tt,ss_cold
+mismatch: SAMPLES = 300
+mismatch: netlist layout
+	$(PYTHON) benches/record.py $@ doc/mismatch.csv signoff sim $(CONFIG) offset \
+		--corner $(CORNERS) --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 
 # the model bench at tt, ss_hot and ss_cold, with the datasheet's plots of it
 model-plots: netlist layout

@@ -95,14 +95,23 @@ and the model's small-signal parameters do not follow that. `tests/faults/model_
 
 ### Outside CI
 
-These runs were made once and are committed with the scripts that wrote them. The mismatch and
-crossing runs below use the drawn ota, extracted, as the sign-off run does. The Cc sweep ran on the
-schematic before the ota was drawn (see Slew-aware compensation).
+These runs are made by hand, and what they write is committed. The mismatch and crossing runs
+simulate the drawn ota, extracted, as the sign-off run does, and the other cells from their
+schematics. The Cc sweep ran on the schematic before the ota was drawn (see Slew-aware
+compensation).
+
+`make crossings` and `make mismatch` are plain `signoff sim` runs, and signoff judges their rows.
+Each target writes a record that begins with the command that made it, followed by the lines that
+signoff printed (as `#` comments) and the `spec/values.csv` of the run. The target fails when
+signoff reports a missed row or a failed run, after the record is written. Note that `--corner`
+replaces the corners of every row, so the rows that the specification sets at one corner only
+(function_tt, swing_fast, swing_lp, idd_fast, idd_lp, idd_fast_stretch) are judged at the crossing
+corners as well. There, their verdicts compare a figure with the limit and are not requirements.
 
 | run | what it holds |
 |---|---|
-| `make mismatch` (`doc/mismatch.csv`) | offset over 300 fixed seeds at tt and ss_cold, both modes. The extracted ota reads 1.69 mV (fast) and 1.71 mV (low power) at tt. The schematic rows of the first circuit (2.55 and 2.48 mV) and of the five-corner circuit (1.86 and 1.81 mV) stay in the table. |
-| `make crossings` (`doc/crossings.csv`) | settle_fast, settle_lp, loop, openloop and integrate on the extracted ota at ss/bcs/-40 C/2.7 V, ff/wcs/-40 C/3.6 V and ss/wcs/125 C/3.6 V, with each figure and its row's verdict. Every judged row is met. The least phase margin there is 58.8 deg (low power, ss_cold_bcs). |
+| `make mismatch` (`doc/mismatch.csv`) | offset over 300 fixed seeds at tt and ss_cold, both modes. The committed table predates the record and was written by the script that the target ran before, with the mean, sigma and range of each circuit. The extracted ota read 1.69 mV (fast) and 1.71 mV (low power) at tt, and the schematic rows of the first circuit (2.55 and 2.48 mV) and of the five-corner circuit (1.86 and 1.81 mV) are kept in it. The next run replaces the whole table with its own record. |
+| `make crossings` (`doc/crossings.csv`) | settle_fast, settle_lp, loop, openloop and integrate at ss/bcs/-40 C/2.7 V, ff/wcs/-40 C/3.6 V and ss/wcs/125 C/3.6 V, as recorded by the target itself. Every row is met. The least phase margin there is 58.8 deg (low power, ss_cold_bcs), the same figure as in the earlier script's table. |
 | `make sweep-cc` (`doc/sweep_cc_*.csv`, `.png`) | the Cc sweep below, on the schematic, with the model at tt |
 | `make model-plots` (`doc/model_*.png`, `tests/cases/model_params_tt.json`) | the model bench at tt, ss_hot and ss_cold through `signoff sim`, the datasheet's plots of it, and the tt parameters that `tests/test_model.py` holds the chosen Cc to |
 
@@ -120,8 +129,19 @@ installed as well, because the project's sign-off is `signoff run` on each confi
 whose last line is SIGNOFF PASS is signed off. Both signoff/ota.toml and signoff/sc_integrator.toml
 end SIGNOFF PASS. `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
 `make model-plots` (about 5 minutes).
-`make mismatch` (about 5 minutes) and `make crossings` (about 5 minutes) write the two other tables
-of the outside-CI runs.
+`make crossings` takes about 20 minutes on 2 cores. `make mismatch` runs 600 samples at about
+3 s each on 2 cores (timed over 40), so about half an hour. Both take these variables on the
+command line:
+
+| variable | `make crossings` | `make mismatch` |
+|---|---|---|
+| `CORNERS` | ss_cold_bcs,ff_cold_wcs,ss_hot_hv | tt,ss_cold |
+| `BENCHES` | settle_fast settle_lp loop openloop integrate | |
+| `SAMPLES` | | 300 |
+| `JOBS` (cores) | 2 | 2 |
+
+A narrowed run such as `make mismatch SAMPLES=3 CORNERS=tt` still writes its record over the
+committed one, so check the committed file out again afterwards.
 
 `make` netlists the six leaf cells from `xschem/` into `build/netlist/`, joins the three op amp
 leaves and `spice/ota.spice` into `build/netlist/ota.spice` (the schematic that LVS reads), and draws
@@ -267,7 +287,7 @@ sweep's 50, and the low-power ring at ff_hot is 0.70 of the band, where the 70 %
 |---|---|
 | `xschem/` | leaf schematics and symbols, and the two scripts that write most of them |
 | `spice/` | the ota, the switch network, the wire loads and the top level |
-| `benches/` | the ngspice decks of every row, the Cc sweep, the mismatch and crossing runs, and the crossings' configuration |
+| `benches/` | the ngspice decks of every row, the Cc sweep, the crossings' configuration and the script that records the crossing and mismatch runs |
 | `layout/` | the layout script of the ota, its picture script and the LU.b measurement |
 | `signoff/` | the two configurations, the specification's limits (a copy of the locked file) and the pending list |
 | `model/` | the settling and noise model, the model bench and its extractions |
