@@ -60,16 +60,24 @@ class IntegrateTest(unittest.TestCase):
     ends = [3.0, 4.0, 5.0, 6.0, 14.0, 22.0, 30.0, 38.0, 46.0, 47.0, 48.0, 49.0, 50.0, 51.0]
     ideal = [1.2, -1.2, 0.6, -0.6, 1.2, -1.2, 1.2, -0.6, -0.6, 1.2, -1.2, 0.6, -0.6, 0.0]
 
-    def circuit(self, errors, start=0.6):
-        """out steps 10 ns into each transfer by the ideal step plus errors[k] volts."""
+    def window(self, end):
+        return 0.5 if end <= 6.0 or end >= 47.0 else 4.0
+
+    def circuit(self, errors, start=0.6, holds=None):
+        """out steps 10 ns into each transfer by the ideal step plus errors[k] volts, and moves
+        by holds[k] volts through the hold after it, which the next transfer takes back."""
+        holds = holds or {}
         points = [(0.0, start)]
         level = start
         for k, end in enumerate(self.ends):
-            window = 0.5 if end <= 6.0 or end >= 47.0 else 4.0
-            begin = end - window
-            points.append((begin, level))
+            begin = end - self.window(end)
+            points.append((begin, level + holds.get(k - 1, 0.0)))
             level += self.ideal[k] + errors.get(k, 0.0)
             points.append((begin + 0.01, level))
+            points.append((end, level))
+            if k + 1 < len(self.ends):
+                following = self.ends[k + 1]
+                points.append((following - self.window(following) - 0.05, level + holds.get(k, 0.0)))
         points.append((51.1, level))
         pwl = " ".join(f"{t:.3f}u {v:.6f}" for t, v in points)
         return f".param vdd=3.3\nVdd vdd 0 {{vdd}}\nVout out 0 PWL({pwl})\n"
@@ -91,6 +99,146 @@ class IntegrateTest(unittest.TestCase):
     def test_start_off_0v6_is_refused(self):
         with self.assertRaises(BenchRefused):
             run("integrate", self.circuit({}, start=0.61))
+
+    def test_mode_steps(self):
+        """Only the steps after the mode changes (5 and 9) count, the larger of the two."""
+        neighbours = {4: 3.6e-3, 6: -3.6e-3, 8: 3.6e-3, 10: -3.6e-3}
+        for errors, expected in (({5: 1.2e-3, 9: -2.4e-3}, 0.2), ({5: -1.8e-3, 9: 0.6e-3}, 0.15)):
+            figures = run("integrate", self.circuit({**neighbours, **errors}))
+            self.assertAlmostEqual(figures["mode_step_pct"], expected, delta=0.002)
+            self.assertAlmostEqual(figures["worst_err_pct"], 0.3, delta=0.002)
+
+    def test_hold_moves(self):
+        """Each held step in turn moves most, and larger moves after other steps are ignored."""
+        held = [0, 1, 9, 10, 6, 5]
+        ignored = {2: 1.2e-3, 3: -1.2e-3, 4: 1.2e-3, 7: -1.2e-3, 8: 1.2e-3, 11: -1.2e-3}
+        for largest in range(len(held)):
+            holds = dict(ignored)
+            for j, k in enumerate(held):
+                holds[k] = (-1) ** j * (0.6e-3 if j == largest else 0.08e-3 * (j + 1))
+            figures = run("integrate", self.circuit({}, holds=holds))
+            self.assertAlmostEqual(figures["hold_step_pct"], 0.05, delta=0.001, msg=f"step {held[largest]}")
+            self.assertLess(figures["worst_err_pct"], 0.002)
+
+    def test_no_out_is_refused(self):
+        with self.assertRaises(BenchRefused):
+            run("integrate", self.circuit({}).replace("Vout out 0", "Vout outp 0"))
+
+
+class PowerDownTest(unittest.TestCase):
+    def params(self, **more):
+        values = dict(vdd=3.3, ifast=350e-9, ilp=150e-9, dropfast=20e-3, droplp=45e-3,
+                      p1closes=-1, p2closes=-1, flips=-1)
+        values.update(more)
+        return ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+
+    def test_current_fast_drop_low_power(self):
+        figures = run("power_down", case("power_down_supply.cir"), self.params())
+        self.assertAlmostEqual(figures["idd_pd_ua"], 0.35, delta=0.002)
+        self.assertAlmostEqual(figures["ibias_drop_mv"], 45.0, delta=0.1)
+
+    def test_current_low_power_drop_fast(self):
+        # vdd 2.7 V also shows that the drop is taken from the supply as simulated
+        figures = run("power_down", case("power_down_supply.cir"),
+                      self.params(vdd=2.7, ifast=120e-9, ilp=240e-9, dropfast=60e-3, droplp=15e-3))
+        self.assertAlmostEqual(figures["idd_pd_ua"], 0.24, delta=0.002)
+        self.assertAlmostEqual(figures["ibias_drop_mv"], 60.0, delta=0.1)
+
+    def test_closed_phase_is_refused(self):
+        for phase in ("p1closes", "p2closes"):
+            for state in (1, 0):
+                with self.assertRaises(BenchRefused, msg=f"{phase} {state}"):
+                    run("power_down", case("power_down_supply.cir"), self.params(**{phase: state}))
+
+    def test_lost_mode_is_refused(self):
+        for state in (1, 0):
+            with self.assertRaises(BenchRefused, msg=state):
+                run("power_down", case("power_down_supply.cir"), self.params(flips=state))
+
+    def test_no_ibias_pin_is_refused(self):
+        circuit = case("power_down_supply.cir").replace("Bibias ibias 0", "Bibias ibias_pin 0")
+        with self.assertRaises(BenchRefused):
+            run("power_down", circuit, self.params())
+
+
+class ResetTest(unittest.TestCase):
+    timing = {
+        "reset_fast": dict(tstart=1.99e-6, treset=2.99e-6),
+        "reset_lp": dict(tstart=3.99e-6, treset=11.99e-6),
+    }
+
+    def params(self, bench, **more):
+        values = dict(self.timing[bench], vdd=3.3, highoff=0, lowoff=0, settlehigh=0, settlelow=0,
+                      lefthigh=0, leftlow=0)
+        values.update(more)
+        return ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+
+    def test_worse_of_high_and_low(self):
+        cases = (
+            (dict(settlehigh=0.4e-3, settlelow=-0.9e-3, lefthigh=-1.5e-3, leftlow=0.7e-3), 0.9, 1.5),
+            (dict(settlehigh=-1.1e-3, settlelow=0.3e-3, lefthigh=0.6e-3, leftlow=-1.3e-3, vdd=2.7), 1.1, 1.3),
+        )
+        for bench in self.timing:
+            for levels, settle, left in cases:
+                figures = run(bench, case("reset_levels.cir"), self.params(bench, **levels))
+                self.assertAlmostEqual(figures["settle_mv"], settle, delta=0.01, msg=bench)
+                self.assertAlmostEqual(figures["err_mv"], left, delta=0.01, msg=bench)
+
+    def test_start_off_rail_is_refused(self):
+        for bench in self.timing:
+            for offset in (dict(highoff=10e-3), dict(highoff=-10e-3), dict(lowoff=10e-3),
+                           dict(lowoff=-10e-3), dict(vdd=2.7, highoff=0.6)):
+                with self.assertRaises(BenchRefused, msg=f"{bench} {offset}"):
+                    run(bench, case("reset_levels.cir"), self.params(bench, **offset))
+
+    def test_no_vg_is_refused(self):
+        circuit = case("reset_levels.cir").replace("Vvg_low xlow.vg 0", "Vvg_low xlow.vgx 0")
+        for bench in self.timing:
+            with self.assertRaises(BenchRefused, msg=bench):
+                run(bench, circuit, self.params(bench))
+
+
+class ResetModeTest(unittest.TestCase):
+    def params(self, **more):
+        values = dict(vdd=3.3, upstays=0, downstays=0, leftup=0, leftdown=0)
+        values.update(more)
+        return ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+
+    def test_worse_of_up_and_down(self):
+        for left, expected in ((dict(leftup=-1.3e-3, leftdown=0.5e-3), 1.3),
+                               (dict(leftup=0.8e-3, leftdown=-1.7e-3), 1.7)):
+            figures = run("reset_mode", case("reset_mode_levels.cir"), self.params(**left))
+            self.assertAlmostEqual(figures["err_mv"], expected, delta=0.01)
+
+    def test_no_release_is_refused(self):
+        for stays in ("upstays", "downstays"):
+            with self.assertRaises(BenchRefused, msg=stays):
+                run("reset_mode", case("reset_mode_levels.cir"), self.params(**{stays: 1}))
+
+
+class WakeTest(unittest.TestCase):
+    timing = {
+        "wake_fast": dict(trelease=8e-6, tfirst=8.5e-6, tsecond=9.5e-6),
+        "wake_lp": dict(trelease=20e-6, tfirst=24e-6, tsecond=32e-6),
+    }
+
+    def params(self, bench, **more):
+        values = dict(self.timing[bench], vdd=3.3, stays=0, errfirst=0, errsecond=0)
+        values.update(more)
+        return ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+
+    def test_worse_of_two_transfers(self):
+        """The 0.3 mV droop between the transfers counts in the second."""
+        for bench in self.timing:
+            for errors, expected in ((dict(errfirst=1.2e-3, errsecond=-2.1e-3), 0.2),
+                                     (dict(errfirst=-1.8e-3, errsecond=0.9e-3), 0.15)):
+                figures = run(bench, case("wake_steps.cir"), self.params(bench, **errors))
+                self.assertAlmostEqual(figures["err_pct"], expected, delta=0.002, msg=bench)
+
+    def test_no_release_is_refused(self):
+        for bench in self.timing:
+            with self.assertRaises(BenchRefused, msg=bench):
+                run(bench, case("wake_steps.cir"), self.params(bench, stays=1))
 
 
 class SettleTest(unittest.TestCase):
