@@ -25,9 +25,11 @@ Rvcm vcm_src vcm 100
 
 .include $ROOT/spice/sc_wires.spice
 .include $ROOT/spice/sc_network.spice
-xnet vdd 0 vin vref vcm vg out p1 p1b p1e p1eb p2 p2b p2e p2eb 0 vdd sc_network
+xnet vdd 0 vin vref vcm vg out p1 p1b p1e p1eb p2 p2b p2e p2eb 0 vdd vbpx sc_network
 * next stage
 Cload out 0 2p
+* the charge-return bias line, an ac ground here
+Vvbpx vbpx 0 1.8
 
 * vg and out held at the virtual ground and mid-step levels, each driven in turn
 Vvg vg 0 DC 1.2 AC 1

@@ -8,7 +8,7 @@ Ibias vdd ibias 5u
 Vmodeq modeq 0 {vdd*fast}
 Vmodeqb modeqb 0 {vdd*(1-fast)}
 
-xbias vdd 0 ibias modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn bias_dist
+xbias vdd 0 ibias modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn vbpx bias_dist
 xota vdd 0 inp inn out modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn ota
 
 * The loop is closed at DC only: Rfb and Cfb hold srv, so out sits at 1.2 V + Vset.

@@ -9,7 +9,7 @@ Ibias vdd ibias 5u
 Vmodeq modeq 0 {vdd}
 Vmodeqb modeqb 0 0
 
-xbias vdd 0 ibias modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn bias_dist
+xbias vdd 0 ibias modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn vbpx bias_dist
 xota vdd 0 inp inn out modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn ota
 * next stage
 Cload out 0 2p

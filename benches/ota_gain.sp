@@ -8,7 +8,7 @@ Vmodeqb modeqb 0 0
 
 * bias_dist is not a cell of signoff/ota.toml, so its schematic comes from the build in every run
 .include $ROOT/build/bench/bias_dist.spice
-xbias vdd 0 ibias modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn bias_dist
+xbias vdd 0 ibias modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn vbpx bias_dist
 xota vdd 0 inp inn out modeq modeqb 0 vdd vbp vbpc vbn vbnc vabp vabn ota
 * next stage
 Cload out 0 2p

@@ -1,5 +1,5 @@
 * Sampling switches, Cs and Cint
-.subckt sc_network vdd vss vin vref vcm vg out p1 p1b p1e p1eb p2 p2b p2e p2eb sr srb
+.subckt sc_network vdd vss vin vref vcm vg out p1 p1b p1e p1eb p2 p2b p2e p2eb sr srb vbpx
 
 * S1 vin to bottom plate, 12 units
 xs1_1 vin bot p1 p1b vdd vss tgate
@@ -62,6 +62,13 @@ xsr_3 vg out sr srb vdd vss tgate
 xcs top bot cap_cmim w=25.76u l=25.76u
 xcint_1 vg out cap_cmim w=25.76u l=25.76u
 xcint_2 vg out cap_cmim w=25.76u l=25.76u
+
+* mode-change charge return
+* At a mode change the input pair's gate charge follows the tail node onto Cint
+* (about 3 fC). vbpx moves the other way by about 1.5 times the tail, so 24 fF
+* from vg to it returns the charge. A copy of the vbp diode keeps the transfer's
+* swing on vg away from the tail.
+xcomp vg vbpx cap_cmim w=3.95u l=3.95u
 
 xwires vss top bot vg out p1 p1b p1e p1eb p2 p2b p2e p2eb sr srb sc_wires
 .ends sc_network

@@ -123,7 +123,8 @@ def bias_dist():
     nw, nl, pw, pl = p['nunit_w'], p['nunit_l'], p['punit_w'], p['punit_l']
     ports = [('vdd', 'inout'), ('vss', 'inout'), ('ibias', 'in'), ('modeq', 'in'), ('modeqb', 'in'),
              ('off', 'in'), ('offb', 'in'),
-             ('vbp', 'out'), ('vbpc', 'out'), ('vbn', 'out'), ('vbnc', 'out'), ('vabp', 'out'), ('vabn', 'out')]
+             ('vbp', 'out'), ('vbpc', 'out'), ('vbn', 'out'), ('vbnc', 'out'), ('vabp', 'out'), ('vabn', 'out'),
+             ('vbpx', 'out')]
     d = [
         mos('p', 'M21', 'ref', 'off', 'ibias', 'vdd', 4, 0.4, 1, 'opens the reference path in power-down, under 20 mV drop at 5 uA'),
         mos('p', 'M22', 'ibias', 'offb', 'vdd', 'vdd', 2, 0.4, 1, 'pin to vdd in power-down, so the bench current returns to vdd: under 0.1 V at 5 uA'),
@@ -147,6 +148,8 @@ def bias_dist():
         mos('p', 'M14', 'sp', 'sp', 'vdd', 'vdd', p['op_w'], p['op_l'], 1, 'one finger of the output PMOS (10): Iq about 10 x 2.1 uA'),
         mos('p', 'M15', 'vabp', 'vabp', 'sp', 'vdd', p['abp_w'], p['abp_l'], 1, 'one finger of the floating PMOS (5 in ab_output)'),
         mos('n', 'M16', 'vabp', 'vbn', 'vss', 'vss', 2 * nw, nl, 2, '2 units of vbn: 2 / 0.29 uA out of the vabp stack'),
+        mos('n', 'M29', 'vbpx', 'vbn', 'vss', 'vss', nw, nl, 1, 'one unit of vbn into a copy of the vbp diode'),
+        mos('p', 'M30', 'vbpx', 'vbpx', 'vdd', 'vdd', pw, pl, 1, 'vbpx: moves like vbp between modes, about 1.5 times the tail node, for the charge return on vg'),
         mos('n', 'M23', 'vbn', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: vbn to vss, sinks and mirrors off'),
         mos('n', 'M24', 'vbnc', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: NMOS cascodes off'),
         mos('n', 'M25', 'vabn', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: floating NMOS off'),

@@ -1,5 +1,5 @@
 * bias cell stand-in: every line held by a resistor
-.subckt bias_dist vdd vss ibias modeq modeqb off offb vbp vbpc vbn vbnc vabp vabn
+.subckt bias_dist vdd vss ibias modeq modeqb off offb vbp vbpc vbn vbnc vabp vabn vbpx
 rbias ibias vss 100k
 rbp vbp vss 100k
 rbpc vbpc vss 100k
