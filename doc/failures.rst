@@ -355,3 +355,45 @@ open down to 0.1 Hz. The transient of the slew rate then stopped at its first
 step ("timestep too small") on the schematic ota, though not on the extracted
 one. The slew run lowers the capacitor to 1 pF, because in 3 us the servo node
 still moves by under 10 mV.
+
+Mode change charged onto Cint
+-----------------------------
+
+The first transfer after a mode change read 0.139 % (low power to fast,
+step 9) and 0.108 % (fast to low power, step 5) in the integrate bench at tt
+on the extracted ota, against about 0.02 % for the other steps. The bias was
+still moving 0.5 us after the latch (vbn 14 mV, vbpc 77 mV and vbnc 52 mV
+short of their fast-mode levels), but most of the error is a charge that a
+faster bias would only have moved earlier. In the hold where the latch
+changes, ``out - vg`` moved by -1.24 mV (to fast) and +1.59 mV (to low
+power), about 3 fC on Cint, and stayed there. With ``vg`` held, the input
+device's gate follows the tail node, which moves by 80 mV between the modes
+(about 36 fF of gate). The fold node's 111 mV move adds about 0.3 fC through
+the drain overlap.
+
+The charge is now returned by a 24 fF MIM capacitor (``xcomp``) at the
+integrator level, from ``vg`` to ``vbpx``, a copy of the ``vbp`` diode (one
+4/1 PMOS unit fed by one unit of ``vbn``). ``vbp`` moves the other way by 1.42
+to 1.60 times the tail's move at the five corners, so the two charges track.
+The capacitor first went straight to ``vbp``. That gave the same steps, but
+the transfer's swing on ``vg`` then reached the tail through ``vbp``, and the
+fold-node move in the step rose from 130 to 332 mV (fast) and from 210 to
+560 mV (low power) at tt. The copy costs 1.0 uA in fast mode and 0.14 uA in
+low power. Steps 9 and 5 now read 0.019 % and 0.013 % at tt, 0.005 % and 0.016 % at
+ss_cold and 0.078 % and 0.012 % at ff_hot. The bench's first step, which follows the
+power-up latch in low power and the start from ``.ic``, still reads 0.138 %
+at tt.
+
+Hold move after the change to low power
+---------------------------------------
+
+In the integrate bench at tt, ``out`` moved by 1.59 mV in the low-power hold
+after the +1.2 V transfer at 14 us, against 0.02 to 0.12 mV in the other
+holds. That hold is the one in which the latch changes to low power, and the
+move is the mode-change charge above. S4's opening moves ``out`` by under
+0.1 mV there, and the rest follows the tail node over the next 0.5 us. With
+``xcomp`` the same hold moves 0.13 mV. Holds without a mode change stay under
+0.35 mV at tt and ss_cold. At ff_hot the low-power holds move 0.64 mV (after
++1.2 V) and 0.59 mV (after -1.2 V), of which S4's opening is about 0.39 mV
+and the rest a ramp of about 0.06 mV/us from about 0.12 nA of leakage on
+``vg``. That misses the 0.6 mV of hold_step and is not mended yet.
