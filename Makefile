@@ -15,7 +15,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 export PDK_ROOT PDK
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout picture sim test check-benches sweep-cc crossings mismatch model-plots clean
+.PHONY: all netlist layout picture sim test check-benches sweep-cc crossings mismatch model-plots sequence-plot clean
 
 all: netlist layout
 
@@ -80,6 +80,11 @@ mismatch: SAMPLES = 300
 mismatch: netlist layout
 	$(PYTHON) benches/record.py $@ doc/mismatch.csv signoff sim $(CONFIG) offset \
 		--corner $(CORNERS) --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
+
+# the datasheet's reset, power-down and wake-up picture, at tt
+sequence-plot: netlist layout
+	signoff sim benches/sequence.toml sequence --corner tt --out build/sequence
+	$(PYTHON) benches/sequence_plot.py build/sequence/spec/sequence/tt/sequence.txt doc/sequence_tt.png
 
 # the model bench at tt, ss_hot and ss_cold, with the datasheet's plots of it
 model-plots: netlist layout
