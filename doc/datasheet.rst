@@ -31,6 +31,12 @@ Pins
    * - mode
      - input
      - high: fast mode; low: low-power mode; latched at the start of p1
+   * - rst
+     - input
+     - high: reset, latched at the start of p1 with ``mode``; Cint is shorted while it is latched
+   * - pd
+     - input
+     - high: power-down, at once; overrides ``mode`` and ``rst``
    * - vcm
      - input
      - 1.2 V, the virtual ground and the op amp's common mode
@@ -42,7 +48,11 @@ Pins
      - reference, applied to the bottom plate of Cs in p2
    * - out
      - output
-     - integrator output, 0.25 V to vdd - 0.25 V, for a next stage of 2 pF
+     - integrator output, 0.25 V to vdd - 0.25 V, for a next stage of 2 pF; high-impedance in
+       power-down
+
+``rst`` and ``pd`` swing from vss to vdd like ``clk`` and ``mode``. The testbenches drive all four
+through 200 ohm with 2 ns edges.
 
 Operation
 ---------
@@ -73,13 +83,51 @@ must follow one rule: ``mode`` rises at least one low-power period (8 us) before
 to 1 MHz, and falls only after the clock has slowed to 125 kHz. ``mode`` is latched at the start of
 p1, so bias and compensation change while the op amp holds ``out``.
 
-A mode change moves ``out`` once, by up to about 2 mV, because the input pair's gate charge and its
-offset move with the tail current. The first transfer after a change is therefore less accurate
-than the others.
-The integrate bench changes the mode both ways at the margin of the rule, and on the extracted op
-amp the first transfer after the change to fast mode reads 0.07 to 0.16 % (0.139 % at tt) against
-0.01 to 0.04 % for the transfer after it. The first transfer after the change to low power reads
-under 0.04 % at every corner (``signoff sim signoff/sc_integrator.toml integrate``, five corners).
+At a mode change the tail node of the input pair moves by about 80 mV, and the gate charge of
+the input device that follows it (about 3 fC) would land on Cint and read 0.14 % on the first
+transfer after the change. A 24 fF capacitor from ``vg`` to ``vbpx``, a copy of the vbp diode that
+moves the other way by about 1.5 times as much, returns that charge. The integrate bench changes
+the mode both ways at the margin of the rule, and the first transfer after each change reads
+MODE_STEP (row mode_step, at most 0.1 %).
+
+Reset
+.....
+
+A readout resets the integrator at the start of every conversion. ``rst`` is latched at the start
+of p1, together with ``mode``. While it is latched, the switch Sr across Cint (two to three tgate
+units from ``vg`` to ``out``) is closed in both phases, and the op amp holds ``out`` at ``vg``.
+Transfers still run, but their charge goes into the op amp's output. Sr opens at the start of the
+first p1 that latches ``rst`` low, after S4 has opened, so Cint starts empty and the next p2 is the
+first transfer of the new conversion. If that p1 edge also changes the mode, Sr stays closed for
+one more cycle, so the charge of the mode change never lands on an open Cint. One clock period of
+reset is enough from either end of the output range (row reset_settle).
+
+Power-down
+..........
+
+``pd`` acts at once. A series PMOS opens the path from the ``ibias`` pin to the reference diode,
+the pin is pulled to vdd behind it, and every bias line goes to the rail that turns its devices
+off. The output devices are held off, so ``out`` is high-impedance. The clock is gated in the
+first gate that ``clk`` drives, so both phases stay open and every latch keeps its state while
+the clock runs. The mode latch keeps the mode, and the reset latch is set. The reference current
+may stay on: it returns to vdd through the pin's pull-up.
+
+Wake-up
+.......
+
+When ``pd`` falls, the bias lines charge from the reference, which takes about 1.2 us for vbn
+and several microseconds for the cascode lines in low power. The IP enforces the wait itself.
+After ``pd`` falls, the reset latch ignores ``rst`` for 4 p1 edges in fast mode and 2 in low
+power, so reset is released on the fifth or the third p1 edge. That is between 4 and 5 us after
+``pd`` falls in fast mode, and between 16 and 24 us in low power. ``rst`` may be low the whole
+time. The first transfer after the release belongs to the new conversion, as after a reset.
+
+.. figure:: sequence_tt.png
+
+   Integration, reset, power-down and wake-up in fast mode at tt, on the extracted op amp
+   (``make sequence-plot``, sequence bench). ``out`` steps by 0.3 V each cycle, is held at ``vg``
+   while Sr is closed, floats in power-down, and integrates again from ``vg`` on the fifth p1 edge
+   after ``pd`` falls.
 
 Characteristics
 ---------------

@@ -251,3 +251,91 @@ run is named.
        the circuit fault), the drawing and extraction (with the layout
        fault), then the model and datasheet.
      - the order of the work
+
+Review of the modes and the macro
+---------------------------------
+
+The signed-off integrator was read once more before reset and power-down were added: a clean-clone
+CI run, the extracted ota's netlist, the integrate waveform at tt with vg, modeq and vbn, and the
+low-power step at ff_hot. The plan for reset, power-down and the drawn macro was then read against
+the same three classes of fault. The rows named below are the project's own, in
+``signoff/sc_integrator.toml``. Figures come from ``signoff sim`` runs of the named bench on the
+extracted ota unless another source is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - Low-power wake-up takes 5 to 8 us at ss_cold, because vbnc and vbpc charge from a small
+       share of the reference once vbn is up. A low ``rst`` would also release reset on the
+       first p1 edge after ``pd`` falls, before vbn is up.
+     - serious
+     - The reset latch ignores ``rst`` for a count of p1 edges after ``pd`` falls: 4 in fast
+       mode and 2 in low power (``FAST_COUNT`` and ``LOW_POWER_COUNT`` in
+       ``xschem/nonoverlap_gen.py``). With the fast count at 2 the first transfers read 50 %
+       at ss_cold, at 3 they read 0.027 % at ss_cold and 0.10 % at ff_hot, so 4 keeps one
+       edge of margin. The low-power count gives at least 16 us.
+     - wake_fast and wake_lp benches (rows wake_err_fast, wake_err_lp) with ``rst`` low
+       throughout; the planted ``tests/faults/wake_count_fast_tap.patch``
+   * - R25
+     - Steering the bench current to a rail fails idd_pd: to vss it takes 5 uA from vdd, to
+       vdd it leaves the reference diode on.
+     - serious
+     - A series PMOS (M21 in bias_dist) opens the path from the pin to the diode, M22 pulls
+       the pin to vdd and M23 pulls vbn to vss. The bench source stays on vdd.
+     - power_down bench (rows idd_pd_tt, idd_pd, pd_ibias_pin)
+   * - R26
+     - reset_err taken as out - vcm holds the offset, the charge of a mode change latched on
+       the releasing edge, and Sr's own injection.
+     - moderate
+     - reset_err is out - vg. Sr stays closed through a p1 edge that changes modeq. Sr was
+       planned as tgate units, whose PMOS has three times the NMOS gate area. At 2.7 V and
+       125 C the release leaves -3.2 mV (ss_hot) and -2.0 mV (ff_hot) on Cint, so the row is
+       not met there (R31).
+     - reset_fast, reset_lp and reset_mode benches (rows reset_err_fast, reset_err_lp,
+       reset_err_mode, and reset_err_samples on 30 mismatch samples at tt)
+   * - R27
+     - The reset latch starts unknown in the existing benches, and a set latch discharges Cint
+       before the first step.
+     - moderate
+     - Every deck that ties ``rst`` and ``pd`` low sets the reset latch open (``rq``) and the
+       wake count full (``ws1`` to ``ws4``) with ``.ic``. The power-down, reset and wake
+       benches raise ``pd`` in the transient, because with ``pd`` high from the start the
+       operating point has no solution.
+     - settle_fast at tt with ``rq`` forced set by ``.ic`` stops at its guard (out 1.20 V
+       before the step, not 0.6 V); with the ``.ic`` as committed it reads as before
+   * - R28
+     - The macro misses 30,000 um2 with a supply ring.
+     - moderate
+     - A per-block area table in the plan. The ota with its power-down pulls is 33,309 um2
+       as drawn today.
+     - not covered yet: the blocks other than the ota are not drawn
+   * - R29
+     - The first fast transfer after a mode change read 0.139 % at tt. The cause is a charge
+       of about 3 fC that the input pair's gate moves onto Cint as the tail node moves 80 mV
+       between the modes, not the slow bias alone.
+     - serious
+     - 24 fF from vg to vbpx, a copy of the vbp diode that moves the other way by about 1.5
+       times the tail node, returns the charge (``xcomp`` in ``spice/sc_network.spice``).
+     - integrate bench (row mode_step, steps 5 and 9)
+   * - R30
+     - In low power out moved by 1.6 mV in a hold at tt.
+     - serious
+     - That hold was the one with the change to low power, so the fix of R29 mends it. The
+       ordinary low-power holds at ff_hot still move about 0.7 mV (S4's opening and
+       leakage on vg), over the 0.6 mV of the row.
+     - integrate bench (row hold_step); open at ff_hot
+   * - R31
+     - Found while closing R26. When S1 closes at the start of p1, the top plate of Cs jumps
+       from 1.2 V to about 2.96 V (vin 2.4 V after vref 0 V) because S2 is small, and returns
+       over about 100 ns. Sr released at that edge leaves the charge of that transient on
+       Cint. With Sr opened in mid-p1 by an ideal source the same case leaves -0.16 mV.
+     - serious
+     - open
+     - reset_fast at ss_hot and ff_hot

@@ -397,3 +397,13 @@ move is the mode-change charge above. S4's opening moves ``out`` by under
 +1.2 V) and 0.59 mV (after -1.2 V), of which S4's opening is about 0.39 mV
 and the rest a ramp of about 0.06 mV/us from about 0.12 nA of leakage on
 ``vg``. That misses the 0.6 mV of hold_step and is not mended yet.
+
+Operating point in power-down
+-----------------------------
+
+The first power-down bench started with ``pd`` high and stopped at its operating point ("Transient
+op failed, timestep too small") at tt, with every node at nan. In power-down most nodes of the op
+amp and the bias float between off devices, so the matrix has no solution without a shunt. With
+``.option rshunt=1e12`` the point was found, which shows the cause. The power-down, reset and wake
+benches now start with ``pd`` low, the latches set by ``.ic``, and raise ``pd`` in the transient,
+which is also the order in which a chip powers a channel down.

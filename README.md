@@ -192,11 +192,34 @@ them. That stands under its own key, wide_line_rules, in `signoff/pending`.
 integrator holds. The change must follow one rule: `mode` rises at least one low-power period (8 us)
 before the clock speeds up to 1 MHz, and falls only after the clock has slowed to 125 kHz. The
 integrate bench changes the mode both ways at exactly that margin, with the rising edge 20 ns after a
-low-power p1 edge, and follows it with five fast transfers. On the extracted op amp the first transfer
-after the change to fast mode reads 0.07 to 0.16 % (0.139 % at tt) against at most 0.04 % for the
-next, and the first after the change to low power under 0.04 %, because the input pair's gate charge
-moves with the tail current (`signoff sim signoff/sc_integrator.toml integrate`, five corners). The input
-devices keep 25 um2 of gate each for that reason.
+low-power p1 edge, and follows it with five fast transfers.
+
+At the change the tail node of the input pair moves by about 80 mV, and the input device's gate
+charge that follows it (about 3 fC) used to land on Cint, so the first transfer after the change read
+0.139 % at tt. A 24 fF capacitor from `vg` to `vbpx`, a copy of the vbp diode in bias_dist that
+moves the other way by about 1.5 times as much, now returns that charge (`xcomp` in
+`spice/sc_network.spice`). Row mode_step holds the first transfer after each change to 0.1 %.
+
+## Reset and power-down
+
+Two pins beyond the specification make the integrator usable in a readout that resets its first
+stage at every conversion and powers down unused channels. Their rows are our own and live in
+`signoff/sc_integrator.toml`.
+
+| pin | active | function |
+|---|---|---|
+| `rst` | high | latched with `mode` at the start of p1. While latched, Sr (three tgate units from `vg` to `out`) shorts Cint in both phases. Sr opens at the start of the first p1 that latches `rst` low, and stays closed through a p1 edge that changes the mode. |
+| `pd` | high | at once: the reference path opens (series PMOS, pin pulled to vdd), every bias line goes to its off rail, both output devices are held off and `out` floats, and the clock is gated in the first gate that `clk` drives. The mode latch keeps its state, and the reset latch is set. |
+
+After `pd` falls, the reset latch ignores `rst` for 4 p1 edges in fast mode and 2 in low power, so
+reset is released 4 to 5 us (fast) or 16 to 24 us (low power) after `pd` falls. The counts come from
+the wake bench at ss_cold: with the fast count at 2 the first transfers read 50 %, at 3 they read
+0.027 %, so 4 keeps one edge of margin. `doc/sequence_tt.png` (`make sequence-plot`) shows a reset,
+a power-down and a wake-up in fast mode at tt.
+
+Every deck that ties `rst` and `pd` low sets the reset latch open and the wake count full with
+`.ic`. The power-down, reset and wake benches raise `pd` or `rst` in the transient, because with
+`pd` high from the start the operating point has no solution.
 
 ## Slew-aware compensation
 
@@ -263,9 +286,10 @@ circuits in `tests/test_model_bench.py`.
 
 ## Logic
 
-The IP has no synthesised logic. The non-overlap generator and the mode latch are transistor cells
-(`xschem/nonoverlap_gen.py` writes `nonoverlap`), simulated in every integrator bench and guarded by
-their own planted fault, so there is no RTL, no gate-level netlist and no OpenROAD flow.
+The IP has no synthesised logic. The non-overlap generator, the mode and reset latches and the wake
+count are transistor cells (`xschem/nonoverlap_gen.py` writes `nonoverlap`), simulated in every
+integrator bench and guarded by their own planted faults, so there is no RTL, no gate-level netlist
+and no OpenROAD flow.
 
 ## Not met or not built
 
