@@ -35,8 +35,21 @@ def device_line(kind, name, p, x, y):
     return f'C {{{SYM[kind]}}} {x} {y} 0 0 {{{attrs}}}\n'
 
 
+# levels in power-down, written on the sheet
+POWER_DOWN = {
+    'bias_dist': 'In power-down: ibias at vdd (M22), ref and vbpx float, vbn, vbnc and vabn at vss, vbp, vbpc and vabp at vdd. '
+                 'Every mirror and diode is then off.',
+    'ab_output': 'In power-down: gp at vdd (M7) and gn at vss (M8), so both output devices are off and out floats. '
+                 'The floating pair sits between them with vabp at vdd and vabn at vss, off.',
+    'fc_stage': 'In power-down: vbp and vbpc at vdd, vbn and vbnc at vss, so tail, sinks and cascodes are off; '
+                'the fold nodes and hp, hn float.',
+}
+
+
 def write_sch(cell, ports, devices, columns=5):
     out = [HEAD, NOTE]
+    if cell in POWER_DOWN:
+        out.append(f'T {{{POWER_DOWN[cell]}}} -300 -340 0 0 0.25 0.25 {{}}\n')
     for i, (pname, pdir) in enumerate(ports):
         out.append(f'C {{{PORT_SYM[pdir]}}} -300 {-200 + 20 * i} 0 0 {{name=p{i + 1} lab={pname}}}\n')
     label = 0
