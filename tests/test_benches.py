@@ -198,6 +198,28 @@ class ResetTest(unittest.TestCase):
                 run(bench, circuit, self.params(bench))
 
 
+class ResetSampleTest(unittest.TestCase):
+    def params(self, **more):
+        values = dict(vdd=3.3, startoff=0, left=0)
+        values.update(more)
+        return ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+
+    def test_charge_left_either_sign(self):
+        for left, expected in ((-1.4e-3, 1.4), (0.6e-3, 0.6)):
+            figures = run("reset_sample", case("reset_sample_levels.cir"), self.params(left=left))
+            self.assertAlmostEqual(figures["err_mv"], expected, delta=0.01)
+
+    def test_start_off_rail_is_refused(self):
+        for offset in (10e-3, -10e-3):
+            with self.assertRaises(BenchRefused, msg=offset):
+                run("reset_sample", case("reset_sample_levels.cir"), self.params(startoff=offset))
+
+    def test_no_vg_is_refused(self):
+        circuit = case("reset_sample_levels.cir").replace("Vvg xdut.vg 0", "Vvg xdut.vgx 0")
+        with self.assertRaises(BenchRefused):
+            run("reset_sample", circuit, self.params())
+
+
 class ResetModeTest(unittest.TestCase):
     def params(self, **more):
         values = dict(vdd=3.3, upstays=0, downstays=0, leftup=0, leftdown=0)
