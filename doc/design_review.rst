@@ -47,7 +47,8 @@ still to come, the entry says so and the item stands in ``signoff/pending``.
      - A top-plate NMOS sized for 2 kohm at ss_cold injects about 9 fC at
        ff_cold, which puts 0.37 % on every step.
      - serious
-     - S2 is a single small unit (10 to 20 kohm). S4 has half-size dummies on
+     - S2 is four units, which keep the top plate 0.27 V below vdd at ss_hot
+       when the bottom plate moves by 2.4 V. S4 has half-size dummies on
        its vg side, clocked by the complementary early phase. Budget 1.2 fC
        (0.05 %) at ff_cold.
      - integrate bench (rows function_tt, function); its vin = vref cycle

@@ -397,3 +397,89 @@ move is the mode-change charge above. S4's opening moves ``out`` by under
 +1.2 V) and 0.59 mV (after -1.2 V), of which S4's opening is about 0.39 mV
 and the rest a ramp of about 0.06 mV/us from about 0.12 nA of leakage on
 ``vg``. That misses the 0.6 mV of hold_step and is not mended yet.
+
+Top plate above vdd after the reset release
+-------------------------------------------
+
+The reset_fast bench read ``err_mv`` of 3.19 mV at ss_hot and 2.0 mV at
+ff_hot (both 2.7 V, 125 C), against 0.37 mV at tt, 0.73 mV at ff_cold and
+0.006 mV at ss_cold, with ``out - vg`` negative at both hot corners. Sr opens
+on rising ``a1``, about 3 ns before ``p1`` rises. When S1 then closes, the
+bottom plate of Cs goes from vref (0 V) to vin (2.4 V) in about 2 ns, and the
+single S2 unit cannot hold the top plate, which rose from 1.18 V to 3.11 V at
+ss_hot. S4's PMOS has its gate at vdd, so with the top plate 0.41 V above vdd
+it conducts from the top side. In the 3 ns before the top plate fell back
+below about 2.85 V, ``out - vg`` moved by -2.9 mV (about 6 fC on Cint), and
+it ended at -3.19 mV. Charge that reaches ``vg`` after Sr has opened stays
+on Cint.
+
+Scratch copies of the ss_hot deck told the suspects apart. With S4's PMOS
+removed, ``out - vg`` moved by +0.09 mV over the same interval. With vcm
+driven ideally instead of through 100 ohm, the result was still -3.07 mV, so
+the +17 mV glitch on vcm is not the cause. Sr opened alone in mid-p1 had
+left only -0.16 mV.
+
+The attempts, with ``err_mv`` at tt, ss_hot, ss_cold, ff_cold and ff_hot in
+mV (figures not run are left blank, and the sign is that of ``out - vg``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 11 11 11 11 12
+
+   * - change
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - none (S2 one unit, Sr three units)
+     - 0.37
+     - -3.19
+     - 0.006
+     - 0.73
+     - -2.0
+   * - Sr as two units of NMOS 1/0.45 and PMOS 1/0.4
+     -
+     - -2.1
+     -
+     -
+     -
+   * - Sr NMOS 2/0.45
+     -
+     - -0.8
+     -
+     - +5.4
+     -
+   * - six stages in the p1 delay chain (``ND``)
+     -
+     - no change
+     -
+     -
+     -
+   * - S2 two units (scratch deck, top plate at most 2.83 V)
+     -
+     - -0.117
+     -
+     -
+     -
+   * - S2 eight units (scratch deck, top plate at most 2.07 V)
+     -
+     - -0.114
+     -
+     -
+     -
+   * - S2 four units (top plate at most 2.43 V in the scratch deck)
+     - 0.370
+     - -0.115
+     - -0.002
+     - 0.729
+     - -0.218
+
+S2 is now four units. The residue at ss_hot (-0.11 mV) is the same for two,
+four and eight units, so once the top plate stays near vdd the PMOS path is
+gone. Four units were kept rather than two for the headroom, 0.27 V below vdd
+at ss_hot against 0.13 V above it. A sample of vin = 0 V after vref = 2.4 V
+drives the top plate below vss instead, where S4's NMOS (gate at vss) would
+conduct in the same way. The integrate bench takes such a sample at 5 us. S2's own
+injection grows four times, from 0.14 fC for one unit at ff_cold to about
+0.6 fC, inside the 1.2 fC budget.

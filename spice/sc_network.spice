@@ -29,8 +29,14 @@ xs3_10 vref bot p2 p2b vdd vss tgate
 xs3_11 vref bot p2 p2b vdd vss tgate
 xs3_12 vref bot p2 p2b vdd vss tgate
 
-* S2 top plate to vcm, one unit
+* S2 top plate to vcm, 4 units
+* S2 must hold the top plate inside the supply while S1 moves the bottom plate by
+* 2.4 V. One unit let it reach vdd + 0.4 V at 2.7 V, where S4's PMOS (gate at vdd)
+* conducts from the top side and leaves about 6 fC on Cint at 125 C.
 xs2_1 vcm top p1e p1eb vdd vss tgate
+xs2_2 vcm top p1e p1eb vdd vss tgate
+xs2_3 vcm top p1e p1eb vdd vss tgate
+xs2_4 vcm top p1e p1eb vdd vss tgate
 
 * S4 top plate to vg, 12 units, with half-size dummies on the vg side
 xs4_1 top vg p2e p2eb vdd vss tgate
