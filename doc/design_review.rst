@@ -47,7 +47,8 @@ still to come, the entry says so and the item stands in ``signoff/pending``.
      - A top-plate NMOS sized for 2 kohm at ss_cold injects about 9 fC at
        ff_cold, which puts 0.37 % on every step.
      - serious
-     - S2 is a single small unit (10 to 20 kohm). S4 has half-size dummies on
+     - S2 is four units, which keep the top plate 0.27 V below vdd at ss_hot
+       when the bottom plate moves by 2.4 V. S4 has half-size dummies on
        its vg side, clocked by the complementary early phase. Budget 1.2 fC
        (0.05 %) at ff_cold.
      - integrate bench (rows function_tt, function); its vin = vref cycle
@@ -294,12 +295,11 @@ extracted ota unless another source is named.
      - reset_err taken as out - vcm holds the offset, the charge of a mode change latched on
        the releasing edge, and Sr's own injection.
      - moderate
-     - reset_err is out - vg. Sr stays closed through a p1 edge that changes modeq. Sr was
-       planned as tgate units, whose PMOS has three times the NMOS gate area. At 2.7 V and
-       125 C the release leaves -3.2 mV (ss_hot) and -2.0 mV (ff_hot) on Cint, so the row is
-       not met there (R31).
+     - reset_err is out - vg. Sr stays closed through a p1 edge that changes modeq. The
+       release first left -3.2 mV on Cint at ss_hot and -2.0 mV at ff_hot, which was not Sr's
+       own charge (R31).
      - reset_fast, reset_lp and reset_mode benches (rows reset_err_fast, reset_err_lp,
-       reset_err_mode, and reset_err_samples on 30 mismatch samples at tt)
+       reset_err_mode), and reset_sample on 30 mismatch samples at tt (row reset_err_samples)
    * - R27
      - The reset latch starts unknown in the existing benches, and a set latch discharges Cint
        before the first step.
@@ -332,10 +332,13 @@ extracted ota unless another source is named.
        leakage on vg), over the 0.6 mV of the row.
      - integrate bench (row hold_step); open at ff_hot
    * - R31
-     - Found while closing R26. When S1 closes at the start of p1, the top plate of Cs jumps
-       from 1.2 V to about 2.96 V (vin 2.4 V after vref 0 V) because S2 is small, and returns
-       over about 100 ns. Sr released at that edge leaves the charge of that transient on
-       Cint. With Sr opened in mid-p1 by an ideal source the same case leaves -0.16 mV.
+     - Found while closing R26. When S1 closes at the start of p1 the top plate of Cs jumped
+       from 1.2 V to 3.11 V at ss_hot (vin 2.4 V after vref 0 V), because one S2 unit could not
+       hold it, and S4's PMOS, with its gate at vdd, conducted from the top side. Sr released
+       at that edge left that charge on Cint. In ordinary operation the same charge reaches
+       vg in every such sample.
      - serious
-     - open
-     - reset_fast at ss_hot and ff_hot
+     - S2 is four tgate units, so the top plate stays at or below 2.43 V. The release then
+       leaves -0.115 mV at ss_hot and -0.218 mV at ff_hot.
+     - reset_fast at five corners (row reset_err_fast); ``doc/failures.rst``, "Top plate above
+       vdd after the reset release"
