@@ -94,7 +94,7 @@ Reset
 .....
 
 A readout resets the integrator at the start of every conversion. ``rst`` is latched at the start
-of p1, together with ``mode``. While it is latched, the switch Sr across Cint (two to three tgate
+of p1, together with ``mode``. While it is latched, the switch Sr across Cint (three tgate
 units from ``vg`` to ``out``) is closed in both phases, and the op amp holds ``out`` at ``vg``.
 Transfers still run, but their charge goes into the op amp's output. Sr opens at the start of the
 first p1 that latches ``rst`` low, after S4 has opened, so Cint starts empty and the next p2 is the
