@@ -112,8 +112,8 @@ corners as well. There, their verdicts compare a figure with the limit and are n
 
 | run | what it holds |
 |---|---|
-| `make mismatch` (`doc/mismatch.csv`) | offset over 300 fixed seeds at tt and ss_cold, both modes. The committed table predates the record and was written by the script that the target ran before, with the mean, sigma and range of each circuit. The extracted ota read 1.69 mV (fast) and 1.71 mV (low power) at tt, and the schematic rows of the first circuit (2.55 and 2.48 mV) and of the five-corner circuit (1.86 and 1.81 mV) are kept in it. The next run replaces the whole table with its own record. |
-| `make crossings` (`doc/crossings.csv`) | settle_fast, settle_lp, loop, openloop and integrate at ss/bcs/-40 C/2.7 V, ff/wcs/-40 C/3.6 V and ss/wcs/125 C/3.6 V, as recorded by the target itself. Every row is met. The least phase margin there is 58.8 deg (low power, ss_cold_bcs), the same figure as in the earlier script's table. |
+| `make mismatch` (`doc/mismatch.csv`) | offset over 300 fixed seeds at tt and ss_cold, both modes, as recorded by the target itself. The sigma is 1.68 mV (fast) and 1.71 mV (low power) at tt, and 1.65 and 1.69 mV at ss_cold. The earlier records of the schematic, 2.55 and 2.48 mV for the first circuit and 1.86 and 1.81 mV for the five-corner circuit at tt, were made by the script that the target replaced and are in the git history of the file. |
+| `make crossings` (`doc/crossings.csv`) | settle_fast, settle_lp, loop, openloop and integrate at ss/bcs/-40 C/2.7 V, ff/wcs/-40 C/3.6 V and ss/wcs/125 C/3.6 V, as recorded by the target itself on the integrator with reset, power-down and the four-unit S2. Every row is met. The least phase margin there is 58.9 deg (low power, ss_cold_bcs), and mode_step reads 0.088 % at ss_hot_hv, the closest of these rows to its limit. |
 | `make sweep-cc` (`doc/sweep_cc_*.csv`, `.png`) | the Cc sweep below, on the schematic, with the model at tt |
 | `make model-plots` (`doc/model_*.png`, `tests/cases/model_params_tt.json`) | the model bench at tt, ss_hot and ss_cold through `signoff sim`, the datasheet's plots of it, and the tt parameters that `tests/test_model.py` holds the chosen Cc to |
 
