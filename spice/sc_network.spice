@@ -38,7 +38,9 @@ xs2_2 vcm top p1e p1eb vdd vss tgate
 xs2_3 vcm top p1e p1eb vdd vss tgate
 xs2_4 vcm top p1e p1eb vdd vss tgate
 
-* S4 top plate to vg, 12 units, with half-size dummies on the vg side
+* S4 top plate to vg, 12 units, with dummies on the vg side
+* With six dummy units S4's opening left about 0.4 mV on Cint in every hold at
+* ff_hot (hold_step 0.058 %); seven bring that corner to 0.038 %.
 xs4_1 top vg p2e p2eb vdd vss tgate
 xs4_2 top vg p2e p2eb vdd vss tgate
 xs4_3 top vg p2e p2eb vdd vss tgate
@@ -57,6 +59,7 @@ xs4d_3 vg vg p2eb p2e vdd vss tgate
 xs4d_4 vg vg p2eb p2e vdd vss tgate
 xs4d_5 vg vg p2eb p2e vdd vss tgate
 xs4d_6 vg vg p2eb p2e vdd vss tgate
+xs4d_7 vg vg p2eb p2e vdd vss tgate
 
 * Sr across Cint, 3 units: 20 kohm at ss_cold over 0.25 V to vdd - 0.25 V; a unit's
 * PMOS has three times the NMOS gate area, which balances their channel charge at vg
