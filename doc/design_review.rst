@@ -48,7 +48,7 @@ still to come, the entry says so and the item stands in ``signoff/pending``.
        ff_cold, which puts 0.37 % on every step.
      - serious
      - S2 is four units, which keep the top plate 0.27 V below vdd at ss_hot
-       when the bottom plate moves by 2.4 V. S4 has half-size dummies on
+       when the bottom plate moves by 2.4 V. S4 has seven dummy units on
        its vg side, clocked by the complementary early phase. Budget 1.2 fC
        (0.05 %) at ff_cold.
      - integrate bench (rows function_tt, function); its vin = vref cycle
@@ -328,9 +328,9 @@ extracted ota unless another source is named.
      - In low power out moved by 1.6 mV in a hold at tt.
      - serious
      - That hold was the one with the change to low power, so the fix of R29 mends it. The
-       ordinary low-power holds at ff_hot still move about 0.7 mV (S4's opening and
-       leakage on vg), over the 0.6 mV of the row.
-     - integrate bench (row hold_step); open at ff_hot
+       ordinary low-power holds at ff_hot then still moved about 0.7 mV, mostly at S4's
+       opening. S4 now has seven dummy units instead of six, which gives 0.038 % there.
+     - integrate bench (row hold_step at five corners)
    * - R31
      - Found while closing R26. When S1 closes at the start of p1 the top plate of Cs jumped
        from 1.2 V to 3.11 V at ss_hot (vin 2.4 V after vref 0 V), because one S2 unit could not

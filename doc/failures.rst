@@ -396,7 +396,13 @@ move is the mode-change charge above. S4's opening moves ``out`` by under
 0.35 mV at tt and ss_cold. At ff_hot the low-power holds move 0.64 mV (after
 +1.2 V) and 0.59 mV (after -1.2 V), of which S4's opening is about 0.39 mV
 and the rest a ramp of about 0.06 mV/us from about 0.12 nA of leakage on
-``vg``. That misses the 0.6 mV of hold_step and is not mended yet.
+``vg``. That missed the 0.6 mV of hold_step.
+
+With S2 at four units (below) the figure stayed at 0.058 % at ff_hot. The part at S4's opening is
+the charge that the dummies do not take back at 2.7 V and 125 C, so the dummy count was varied
+(integrate bench, ff_hot, hold_step): five units 0.080 %, six 0.058 %, seven 0.038 %. Seven were
+kept. At the other corners seven read 0.009 % (tt), 0.026 % (ss_hot), 0.009 % (ss_cold) and
+0.031 % (ff_cold), and inj_step_pct stays within 0.013 %.
 
 Operating point in power-down
 -----------------------------

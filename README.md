@@ -295,12 +295,9 @@ and no OpenROAD flow.
 
 ## Not met or not built
 
-Every row of the specification is built and met. `signoff/pending`, which CI prints, keeps two items
-of our own. wide_line_rules says that the kit deck's wide-line spacing rules run in signoff's DRC as
-written, with no check of ours beside them. hold_step is not met at ff_hot: in low power `out` moves
-by about 0.7 mV through the hold at 2.7 V and 125 C, against 0.6 mV. About 0.4 mV comes at S4's
-opening, where the dummies do not balance its charge at that corner, and the rest is a ramp from
-junction leakage on `vg`. No fix at the cause has been tried yet.
+Every row of the specification is built and met, and so is every row of our own.
+`signoff/pending`, which CI prints, keeps one item of our own, wide_line_rules: the kit deck's
+wide-line spacing rules run in signoff's DRC as written, with no check of ours beside them.
 
 Only the ota is drawn. bias_dist, nonoverlap, the switch network and the top level are simulated
 from their schematics with estimated wire loads.
