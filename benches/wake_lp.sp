@@ -36,7 +36,7 @@ Cload out 0 2p
 .control
 set num_threads=1
 save v(vdd) v(out) v(xdut.sr)
-tran 10n 36u 0 10n
+tran 4n 36u 0 4n
 
 * when Sr opened
 meas tran vsup find v(vdd) at=1u
