@@ -499,3 +499,12 @@ drives the top plate below vss instead, where S4's NMOS (gate at vss) would
 conduct in the same way. The integrate bench takes such a sample at 5 us. S2's own
 injection grows four times, from 0.14 fC for one unit at ff_cold to about
 0.6 fC, inside the 1.2 fC budget.
+
+Time step in the low-power wake deck
+------------------------------------
+
+The low-power reset, mode-release and wake decks were first run with a largest time step of
+10 ns instead of 4 ns, which took a fifth off their time and gave the same figures at tt. In the
+sign-off run the wake deck then stopped at ff_cold on "timestep too small" at the release edge
+(node ibias, 20.0006 us). With 4 ns it runs at every corner (0.014 % at ff_cold), so the wake deck
+keeps 4 ns. The reset and mode-release decks ran at every corner with 10 ns.
