@@ -88,7 +88,8 @@ the input device that follows it (about 3 fC) would land on Cint and read 0.14 %
 transfer after the change. A 24 fF capacitor from ``vg`` to ``vbpx``, a copy of the vbp diode that
 moves the other way by about 1.5 times as much, returns that charge. The integrate bench changes
 the mode both ways at the margin of the rule, and the first transfer after each change reads
-MODE_STEP (row mode_step, at most 0.1 %).
+0.013 % at tt and at most 0.073 % (ff_hot) over the five corners on the extracted op amp (row
+mode_step, at most 0.1 %, in the sign-off run of ``signoff/sc_integrator.toml``).
 
 Reset
 .....
@@ -151,9 +152,9 @@ loads. Min and max are over the corners that the row names, and typ is tt.
      - corners, source
    * - step error, both modes and mode changes (integrate.worst_err_pct)
      - 0.25 %
+     - 0.050
      - 0.111
-     - 0.147
-     - 0.164
+     - 0.111
      - five, extracted ota
    * - settling error at the end of transfer, fast (settle_fast.err_pct)
      - 0.1 %
@@ -164,7 +165,7 @@ loads. Min and max are over the corners that the row names, and typ is tt.
    * - settling error at the end of transfer, low power (settle_lp.err_pct)
      - 0.1 %
      - 0.0000
-     - 0.0000
+     - 0.0001
      - 0.0001
      - five, extracted ota
    * - DC gain, fast (openloop.a0_fast_db)
@@ -187,32 +188,32 @@ loads. Min and max are over the corners that the row names, and typ is tt.
      - ss_hot, extracted ota
    * - phase margin, lower of transfer and hold, fast (loop.pm_fast_deg)
      - 45 deg min
-     - 51.8
-     - 61.9
-     - 69.6
+     - 52.0
+     - 62.0
+     - 69.7
      - five, extracted ota
    * - phase margin, low power (loop.pm_lp_deg)
      - 45 deg min
-     - 52.5
-     - 62.2
-     - 68.6
+     - 52.8
+     - 62.4
+     - 68.7
      - five, extracted ota
    * - input offset, sigma of 30 samples, fast / low power (offset.vos_*_mv)
      - 3 mV max
      -
-     - 1.83 / 1.81
+     - 1.29 / 1.30
      -
      - tt, extracted ota
    * - supply current, fast at 1 MHz (settle_fast.idd_ua)
      - 200 uA max
      -
-     - 105.7
+     - 106.9
      -
      - tt, extracted ota
    * - supply current, low power at 125 kHz (settle_lp.idd_ua)
      - 45 uA max
      -
-     - 20.0
+     - 20.1
      -
      - tt, extracted ota
    * - input noise at 10 kHz, fast (noise.vn_10k_nv), an estimate
@@ -223,16 +224,83 @@ loads. Min and max are over the corners that the row names, and typ is tt.
      - tt, extracted ota
    * - model against transistors on 0.1 % settling time, fast (model.fast_err_pct)
      - 15 % max
-     - 2.27
-     - 3.16
-     - 3.16
+     - 2.22
+     - 3.13
+     - 3.13
      - tt, ss_hot, ss_cold; model and extracted ota
    * - model against transistors, low power (model.lp_err_pct)
      - 15 % max
-     - 0.31
-     - 0.61
-     - 3.82
+     - 0.36
+     - 0.55
+     - 3.62
      - tt, ss_hot, ss_cold; model and extracted ota
+
+The rows of our own for reset, power-down and every clock phase come from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 10 10 26
+
+   * - row (bench figure)
+     - limit
+     - min
+     - typ
+     - max
+     - corners, source
+   * - first transfer after each mode change (integrate.mode_step_pct)
+     - 0.1 %
+     - 0.013
+     - 0.013
+     - 0.073
+     - five, extracted ota
+   * - move of out through the hold (integrate.hold_step_pct)
+     - 0.05 %
+     - 0.009
+     - 0.009
+     - 0.037
+     - five, extracted ota
+   * - out after one period of reset, fast / low power (reset_*.settle_mv)
+     - 1.2 mV
+     - 0.001 / 0.001
+     - 0.003 / 0.001
+     - 0.013 / 0.008
+     - five, extracted ota
+   * - charge left on Cint after the release, fast / low power (reset_*.err_mv)
+     - 2 mV
+     - 0.025 / 0.062
+     - 0.392 / 0.393
+     - 0.743 / 0.742
+     - five, extracted ota
+   * - the same, release asked on a mode-change edge (reset_mode.err_mv)
+     - 2 mV
+     - 0.062
+     - 0.394
+     - 0.742
+     - five, extracted ota
+   * - the same, largest of 30 mismatch samples (reset_sample.err_mv)
+     - 2 mV
+     -
+     - 0.429
+     -
+     - tt, extracted ota
+   * - supply current in power-down, clock running (power_down.idd_pd_ua)
+     - 0.1 uA at tt, 1 uA
+     - 0.0004
+     - 0.0006
+     - 0.0149
+     - five, extracted ota
+   * - ibias pin from vdd in power-down (power_down.ibias_drop_mv)
+     - 100 mV
+     - 7.2
+     - 11.0
+     - 19.1
+     - five, extracted ota
+   * - first two transfers after wake-up, fast / low power (wake_*.err_pct)
+     - 0.25 %
+     - 0.004 / 0.003
+     - 0.004 / 0.003
+     - 0.077 / 0.044
+     - five, extracted ota
 
 Settling
 --------

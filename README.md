@@ -39,23 +39,41 @@ schematic (2.34 and 2.27 mV).
 
 | row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted ota | 0.147 | 0.111 | 0.118 | 0.164 | 0.163 |
-| settle_fast, error at end of transfer (settle_fast.err_pct) | at most 0.1 % | extracted ota | 0.0000 | 0.0000 | 0.0000 | 0.0001 | 0.0001 |
-| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted ota | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
+| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted ota | 0.111 | 0.071 | 0.050 | 0.055 | 0.074 |
+| settle_fast, error at end of transfer (settle_fast.err_pct) | at most 0.1 % | extracted ota | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0000 |
+| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted ota | 0.0001 | 0.0001 | 0.0001 | 0.0000 | 0.0001 |
 | gain_fast (openloop.a0_fast_db) | at least 75 dB | extracted ota | 116.6 | 113.3 | 116.5 | 144.4 | 107.0 |
-| gain_lp (openloop.a0_lp_db) | at least 75 dB | extracted ota | 126.2 | 118.5 | 122.3 | 105.9 | 115.0 |
+| gain_lp (openloop.a0_lp_db) | at least 75 dB | extracted ota | 126.2 | 118.5 | 122.3 | 105.9 | 114.9 |
 | swing_fast, 0.25 V to vdd - 0.25 V (openloop.amin_fast_db) | at least 60 dB at ss_hot | extracted ota | | 104.8 | | | |
 | swing_lp (openloop.amin_lp_db) | at least 60 dB at ss_hot | extracted ota | | 113.9 | | | |
-| pm_fast, lower of transfer and hold (loop.pm_fast_deg) | at least 45 deg | extracted ota | 61.9 | 61.0 | 69.6 | 61.7 | 51.8 |
-| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted ota | 62.2 | 59.9 | 68.6 | 63.5 | 52.5 |
-| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted ota | 1.83 | | | | |
-| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted ota | 1.81 | | | | |
-| idd_fast (settle_fast.idd_ua) | at most 200 uA at tt | extracted ota | 105.7 | | | | |
-| idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted ota | 20.0 | | | | |
+| pm_fast, lower of transfer and hold (loop.pm_fast_deg) | at least 45 deg | extracted ota | 62.0 | 61.1 | 69.7 | 61.8 | 52.0 |
+| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted ota | 62.4 | 60.1 | 68.7 | 63.7 | 52.8 |
+| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted ota | 1.29 | | | | |
+| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted ota | 1.30 | | | | |
+| idd_fast (settle_fast.idd_ua) | at most 200 uA at tt | extracted ota | 106.9 | | | | |
+| idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted ota | 20.1 | | | | |
 | noise_fast, stretch (noise.vn_10k_nv, a .noise estimate) | at most 80 nV/rtHz | extracted ota | 56.0 | | | | |
-| idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted ota | 105.7 | | | | |
-| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 3.16 | 2.27 | 2.74 | | |
-| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 0.61 | 0.31 | 3.82 | | |
+| idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted ota | 106.9 | | | | |
+| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 3.13 | 2.22 | 2.38 | | |
+| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 0.55 | 0.36 | 3.62 | | |
+
+The rows below are our own, for reset, power-down and the specification's "0.1 % in every clock
+phase" in the cases that the settle benches do not see. They come from the same run.
+
+| row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| mode_step, first transfer after each mode change (integrate.mode_step_pct) | at most 0.1 % | extracted ota | 0.013 | 0.071 | 0.020 | 0.055 | 0.073 |
+| hold_step, move through the hold after +1.2 V and -1.2 V transfers (integrate.hold_step_pct) | at most 0.05 % | extracted ota | 0.009 | 0.026 | 0.009 | 0.031 | 0.037 |
+| reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted ota | 0.003 | 0.009 | 0.002 | 0.001 | 0.013 |
+| reset_settle_lp (reset_lp.settle_mv) | at most 1.2 mV | extracted ota | 0.001 | 0.007 | 0.001 | 0.006 | 0.008 |
+| reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted ota | 0.392 | 0.025 | 0.062 | 0.743 | 0.060 |
+| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted ota | 0.393 | 0.183 | 0.062 | 0.742 | 0.294 |
+| reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted ota | 0.394 | 0.182 | 0.062 | 0.742 | 0.293 |
+| reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted ota | 0.429 | | | | |
+| idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted ota | 0.0006 | 0.0037 | 0.0004 | 0.0006 | 0.0149 |
+| pd_ibias_pin, ibias pin from vdd in power-down (power_down.ibias_drop_mv) | at most 100 mV | extracted ota | 11.0 | 19.1 | 14.5 | 7.2 | 12.6 |
+| wake_err_fast, first two transfers after wake-up (wake_fast.err_pct) | at most 0.25 % | extracted ota | 0.004 | 0.033 | 0.025 | 0.013 | 0.077 |
+| wake_err_lp (wake_lp.err_pct) | at most 0.25 % | extracted ota | 0.003 | 0.034 | 0.025 | 0.014 | 0.044 |
 
 The datasheet (`doc/datasheet.rst`) gives every row as min, typ and max with its source, the pins
 and the mode-change rule, settling against the transfer window, noise and area.
@@ -64,17 +82,17 @@ The same run printed these figures, which no row holds.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0.1 % settling, fast (settle_fast.tsettle_ns) | 180 ns | 224 ns | 175 ns | 151 ns | 229 ns |
-| 0.1 % settling, low power (settle_lp.tsettle_ns) | 873 ns | 1088 ns | 838 ns | 728 ns | 905 ns |
-| next ring peak over the band, fast (settle_fast.ring_ratio) | 0.31 | 0.29 | 0.02 | 0.40 | 0.22 |
-| next ring peak over the band, low power (settle_lp.ring_ratio) | 0.07 | 0.11 | 0.31 | 0.06 | 0.70 |
-| largest fold-node move in the step, fast (settle_fast.fold_move_mv) | 130 mV | 115 mV | 131 mV | 135 mV | 112 mV |
-| largest fold-node move in the step, low power (settle_lp.fold_move_mv) | 210 mV | 206 mV | 228 mV | 207 mV | 189 mV |
-| step with vin = vref, injection and offset (integrate.inj_step_pct) | -0.026 % | 0.003 % | -0.002 % | -0.035 % | 0.041 % |
-| phase margin in transfer / hold, fast (loop) | 66.5 / 61.9 | 66.7 / 61.0 | 73.3 / 69.6 | 66.0 / 61.7 | 58.7 / 51.8 |
-| phase margin in transfer / hold, low power (loop) | 66.7 / 62.2 | 65.2 / 59.9 | 71.7 / 68.6 | 67.6 / 63.5 | 59.3 / 52.5 |
-| 0.1 % settling from switch-on, model / transistors, fast (model) | 166.9 / 172.4 ns | 207.1 / 211.9 ns | 162.8 / 167.4 ns | | |
-| 0.1 % settling from switch-on, model / transistors, low power (model) | 861.0 / 866.3 ns | 1080.1 / 1076.8 ns | 860.6 / 828.9 ns | | |
+| 0.1 % settling, fast (settle_fast.tsettle_ns) | 181 ns | 227 ns | 177 ns | 152 ns | 231 ns |
+| 0.1 % settling, low power (settle_lp.tsettle_ns) | 876 ns | 1093 ns | 842 ns | 731 ns | 910 ns |
+| next ring peak over the band, fast (settle_fast.ring_ratio) | 0.30 | 0.28 | 0.02 | 0.39 | 0.22 |
+| next ring peak over the band, low power (settle_lp.ring_ratio) | 0.06 | 0.11 | 0.30 | 0.06 | 0.68 |
+| largest fold-node move in the step, fast (settle_fast.fold_move_mv) | 128 mV | 113 mV | 129 mV | 133 mV | 110 mV |
+| largest fold-node move in the step, low power (settle_lp.fold_move_mv) | 208 mV | 203 mV | 225 mV | 205 mV | 186 mV |
+| step with vin = vref, injection and offset (integrate.inj_step_pct) | 0.001 % | 0.004 % | 0.005 % | 0.013 % | 0.038 % |
+| phase margin in transfer / hold, fast (loop) | 66.6 / 62.0 | 66.8 / 61.1 | 73.3 / 69.7 | 66.1 / 61.8 | 58.8 / 52.0 |
+| phase margin in transfer / hold, low power (loop) | 66.8 / 62.4 | 65.3 / 60.1 | 71.8 / 68.7 | 67.7 / 63.7 | 59.5 / 52.8 |
+| 0.1 % settling from switch-on, model / transistors, fast (model) | 167.6 / 173.0 ns | 208.0 / 212.7 ns | 163.2 / 167.2 ns | | |
+| 0.1 % settling from switch-on, model / transistors, low power (model) | 863.2 / 868.0 ns | 1083.5 / 1079.6 ns | 861.4 / 831.3 ns | | |
 
 The drawn ota is signed off on its own by `signoff run signoff/ota.toml` (configuration ota, kind
 analog), which ends SIGNOFF PASS: DRC in the kit's deck with no error, an LVS match, the extraction,
@@ -82,7 +100,7 @@ and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.2 dB at t
 ss_hot, 144.4 / 105.9 dB at ff_cold, fast / low power, against at least 75 dB). Its area
 (`ota.area_um2`) is 33,309 um2.
 
-Six planted faults were caught in those runs. `tests/faults/nonoverlap_no_lead.patch` (the early
+Seven planted faults were caught in those runs. `tests/faults/nonoverlap_no_lead.patch` (the early
 transfer phase lagging its main phase) fails row function_tt, `tests/faults/miller_c1_to_vss.patch`
 (C1 of the Miller network returned to vss instead of out, in the schematic and in the drawing) fails
 row pm_lp, and `tests/faults/pair_finger_to_inp.patch` (one finger of the input pair's
@@ -312,8 +330,9 @@ The known-answer tests hold listed misses, which do not fail CI:
   paper's 2.034 us (+8.2 %, past the 5 % that the other rows meet). At 5 pF successive ring peaks are
   1.1 us apart and the paper's figure falls between them.
 
-Margins to watch: the fast-mode phase margin at ff_hot is 51.8 degrees on the extraction against the
-sweep's 50, and the low-power ring at ff_hot is 0.70 of the band, where the 70 % rule does not apply.
+Margins to watch: the fast-mode phase margin at ff_hot is 52.0 degrees on the extraction against the
+sweep's 50, and the low-power ring at ff_hot is 0.68 of the band, where the 70 % rule does not apply. mode_step reads 0.073 % at ff_hot and 0.088 % at the
+ss_hot_hv crossing, against 0.1 %.
 
 ## Files
 
