@@ -147,7 +147,9 @@ Python module, GNU make, patch and Python 3.11 or later with NumPy and SciPy. Th
 installed as well, because the project's sign-off is `signoff run` on each configuration in
 `signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`. Only a run
 whose last line is SIGNOFF PASS is signed off. Both signoff/ota.toml and signoff/sc_integrator.toml
-end SIGNOFF PASS. `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
+end SIGNOFF PASS. A whole `.ci/run` took about 45 minutes on 8 cores, most of it in the reset, wake
+and power-down benches at five corners and the 30 reset samples, so it is over the 30 minutes that
+CI aims at. `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
 `make model-plots` (about 5 minutes).
 `make crossings` takes about 20 minutes on 2 cores. `make mismatch` runs 600 samples at about
 3 s each on 2 cores (timed over 40), so about half an hour. Both take these variables on the
