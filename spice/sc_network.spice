@@ -61,8 +61,8 @@ xs4d_5 vg vg p2eb p2e vdd vss tgate
 xs4d_6 vg vg p2eb p2e vdd vss tgate
 xs4d_7 vg vg p2eb p2e vdd vss tgate
 
-* Sr across Cint, 3 units: 20 kohm at ss_cold over 0.25 V to vdd - 0.25 V; a unit's
-* PMOS has three times the NMOS gate area, which balances their channel charge at vg
+* Sr across Cint, 3 units: 20 kohm at ss_cold over 0.25 V to vdd - 0.25 V. The
+* release leaves at most 0.74 mV on Cint (ff_cold), inside the 2 mV of reset_err
 xsr_1 vg out sr srb vdd vss tgate
 xsr_2 vg out sr srb vdd vss tgate
 xsr_3 vg out sr srb vdd vss tgate
