@@ -43,14 +43,19 @@ build/bench/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	$(RESTORE) $< > $@
 
-layout: build/gds/ota.gds
+# drawn cells, one script each
+DRAWN := ota
 
-build/gds/ota.gds: layout/ota.py
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $<
 
-# committed picture of the drawn ota
-picture: build/gds/ota.gds
-	$(KLAYOUT) -r layout/picture.py
+# committed pictures of the drawn cells
+picture: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	CELL=$* $(KLAYOUT) -r layout/picture.py
 
 sim: netlist
 	signoff sim $(CONFIG) integrate --corner tt

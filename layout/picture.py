@@ -1,10 +1,11 @@
-# doc/ota_layout.png from build/gds/ota.gds, in the kit's layer colours
-# run: klayout -zz -r layout/picture.py
+# doc/CELL_layout.png from build/gds/CELL.gds, in the kit's layer colours
+# run: CELL=ota klayout -zz -r layout/picture.py
 import os
 import pya
 
-GDS = os.environ.get('OTA_GDS', 'build/gds/ota.gds')
-PNG = os.environ.get('OTA_PNG', 'doc/ota_layout.png')
+CELL = os.environ['CELL']
+GDS = f'build/gds/{CELL}.gds'
+PNG = f'doc/{CELL}_layout.png'
 LYP = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
 
 view = pya.LayoutView()
