@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 LEAVES := bias_dist fc_stage ab_output miller_net tgate nonoverlap
 OTA_LEAVES := fc_stage ab_output miller_net
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/ota.spice
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/ota.spice build/netlist/sc_network.spice
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
@@ -37,6 +37,10 @@ RESTORE := sed -E -e 's/^\*\*(\.subckt|\.ends)/\1/' -e '/^\.end\s*$$/d'
 build/netlist/ota.spice: $(OTA_LEAVES:%=build/netlist/%.spice) spice/ota.spice
 	$(RESTORE) $^ > $@
 
+# the switch array and capacitors over the tgate leaf
+build/netlist/sc_network.spice: build/netlist/tgate.spice spice/sc_network.spice
+	$(RESTORE) $^ > $@
+
 # cells with their .subckt lines back, for the model's own decks and for the
 # benches of signoff/ota.toml, where bias_dist is not a cell
 build/bench/%.spice: build/netlist/%.spice
@@ -44,7 +48,7 @@ build/bench/%.spice: build/netlist/%.spice
 	$(RESTORE) $< > $@
 
 # drawn cells, one script each
-DRAWN := ota
+DRAWN := ota sc_network
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -40,7 +40,6 @@ Vvcm vcm_src 0 1.2
 Rvcm vcm_src vcm 100
 
 .include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/sc_network.spice
 .include $ROOT/spice/sc_integrator.spice
 xdut vdd 0 ibias clk mode rst pd vcm vin vref out sc_integrator
 * next stage

@@ -23,8 +23,6 @@ Rvref vref_src vref 100
 Vvcm vcm_src 0 1.2
 Rvcm vcm_src vcm 100
 
-.include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/sc_network.spice
 xnet vdd 0 vin vref vcm vg out p1 p1b p1e p1eb p2 p2b p2e p2eb 0 vdd vbpx sc_network
 * next stage
 Cload out 0 2p

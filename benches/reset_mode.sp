@@ -27,7 +27,6 @@ Vvref vref_src 0 0
 Vvcm vcm_src 0 1.2
 
 .include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/sc_network.spice
 .include $ROOT/spice/sc_integrator.spice
 
 Rclk_up clk_up_src clk_up 200

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,9 +136,17 @@ def main():
     run_deck('model_network', folder / 'network', setup_text(1, header, netlist, banks))
     net = network_values(folder / 'network')
     figures, record = {}, {'network': net}
-    for mode, fast in MODES.items():
-        setup = setup_text(fast, header, netlist, banks)
-        run_deck('model_ota', folder / f'ota_{mode}', setup)
+
+    # two ngspice runs at a time, each on one thread, so that the bench is not the last to end
+    setups = {mode: setup_text(fast, header, netlist, banks) for mode, fast in MODES.items()}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {(deck, mode): pool.submit(run_deck, f'model_{deck}', folder / f'{deck}_{mode}', setups[mode])
+                for deck in ('step', 'ota') for mode in MODES}
+        steps = {mode: jobs[('step', mode)].result() for mode in MODES}
+        for mode in MODES:
+            jobs[('ota', mode)].result()
+
+    for mode in MODES:
         Cf = net[f'Cf_{mode}']
         ota = ota_values(folder / f'ota_{mode}', net, Cf)
         p = settling.Integrator(
@@ -148,7 +157,7 @@ def main():
         budget = noise.per_sample(p.Cu, p.CI, p.Cin, temperature, ota['noise_f'], ota['noise_psd'],
                                   ota['gbw'])
 
-        step = run_deck('model_step', folder / f'step_{mode}', setup)
+        step = steps[mode]
         for name in ('tsettle_ns', 'ring_ratio', 'step_v', 't0_ns'):
             if name not in step:
                 raise BenchError(f'model_step ({mode}) printed no {name}')

@@ -79,5 +79,7 @@ xcint_2 vg out cap_cmim w=25.76u l=25.76u
 * swing on vg away from the tail.
 xcomp vg vbpx cap_cmim w=3.95u l=3.95u
 
-xwires vss top bot vg out p1 p1b p1e p1eb p2 p2b p2e p2eb sr srb sc_wires
+* one dummy unit at each end of the capacitor row, both plates on vss
+xcd_1 vss vss cap_cmim w=25.76u l=25.76u
+xcd_2 vss vss cap_cmim w=25.76u l=25.76u
 .ends sc_network

@@ -11,7 +11,8 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, 'layout', 'lu_b.py')
-OTA_GDS = os.path.join(ROOT, 'build', 'gds', 'ota.gds')
+GDS = os.path.join(ROOT, 'build', 'gds')
+DRAWN = ['ota', 'sc_network']
 
 sys.path.insert(0, os.path.join(ROOT, 'layout'))
 import lu_b  # noqa: E402
@@ -160,12 +161,15 @@ class ErrorTest(LayoutCase):
         self.assertError(path, message='no pSD-PWell tie')
 
 
-class OtaTest(unittest.TestCase):
-    def test_drawn_ota_passes(self):
-        self.assertTrue(os.path.isfile(OTA_GDS), f'{OTA_GDS} is missing: the ota layout is not drawn yet')
-        run = subprocess.run([sys.executable, SCRIPT, OTA_GDS, '--cell', 'ota'],
-                             capture_output=True, text=True, timeout=600)
-        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+class DrawnCellsTest(unittest.TestCase):
+    def test_every_drawn_cell_passes(self):
+        for cell in DRAWN:
+            with self.subTest(cell):
+                path = os.path.join(GDS, f'{cell}.gds')
+                self.assertTrue(os.path.isfile(path), f'{path} is missing: run make layout')
+                run = subprocess.run([sys.executable, SCRIPT, path, '--cell', cell],
+                                     capture_output=True, text=True, timeout=600)
+                self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
 
 
 if __name__ == '__main__':

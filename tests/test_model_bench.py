@@ -31,11 +31,10 @@ def setup_text(params, *cases, fast=1):
     return '\n'.join(lines) + '\n' + '\n'.join(case(name) for name in cases)
 
 
-def fake_root(folder, network='', integrator=''):
+def fake_root(folder, integrator=''):
     spice = folder / 'spice'
     spice.mkdir(parents=True)
     (spice / 'sc_wires.spice').write_text(case('model_wires_empty.cir'))
-    (spice / 'sc_network.spice').write_text(network or '* no network\n')
     (spice / 'sc_integrator.spice').write_text(integrator or '* no integrator\n')
     return folder
 
@@ -327,8 +326,8 @@ class NetworkDeckTest(unittest.TestCase):
 
     def test_network_values(self):
         with tempfile.TemporaryDirectory() as folder:
-            root = fake_root(Path(folder) / 'root', network=case('model_network_ideal.cir'))
-            setup = setup_text(self.network, 'model_network_miller.cir')
+            root = fake_root(Path(folder) / 'root')
+            setup = setup_text(self.network, 'model_network_ideal.cir', 'model_network_miller.cir')
             bench.run_deck('model_network', Path(folder) / 'run', setup, root)
             values = bench.network_values(Path(folder) / 'run')
 
@@ -396,7 +395,7 @@ class StepDeckTest(unittest.TestCase):
 class BrokenSetupTest(unittest.TestCase):
     def test_missing_subckt_refused(self):
         with tempfile.TemporaryDirectory() as folder:
-            root = fake_root(Path(folder) / 'root', network=case('model_network_ideal.cir'))
+            root = fake_root(Path(folder) / 'root')
             with self.assertRaises(bench.BenchError):
                 bench.run_deck('model_network', Path(folder) / 'network',
                                setup_text(NetworkDeckTest.network), root)
