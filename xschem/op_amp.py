@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the op amp leaf schematics and symbols (bias_dist, fc_stage, ab_output, miller_net).
+"""Writes the op amp leaf schematics and symbols (fc_stage, ab_output, miller_net).
 
 The device tables below are the source: edit them and run this script, then `make`.
 Each device carries the reason for its size, which lands beside it in the schematic.
@@ -37,8 +37,6 @@ def device_line(kind, name, p, x, y):
 
 # levels in power-down, written on the sheet
 POWER_DOWN = {
-    'bias_dist': 'In power-down: ibias at vdd (M22), ref and vbpx float, vbn, vbnc and vabn at vss, vbp, vbpc and vabp at vdd. '
-                 'Every mirror and diode is then off.',
     'ab_output': 'In power-down: gp at vdd (M7) and gn at vss (M8), so both output devices are off and out floats. '
                  'The floating pair sits between them with vabp at vdd and vabn at vss, off.',
     'fc_stage': 'In power-down: vbp and vbpc at vdd, vbn and vbnc at vss, so tail, sinks and cascodes are off; '
@@ -101,12 +99,9 @@ def write_sym(cell, ports):
 
 # sizes in um; currents in notes are fast / low-power mode at tt
 P = dict(
-    # bias_dist
+    # mirror units of the bias lines, drawn in xschem/bias_dist.sch
     nunit_w=4, nunit_l=6,            # NMOS mirror unit, 1 uA fast; long for the sinks' offset
     punit_w=4, punit_l=1,            # PMOS mirror unit, 1 uA fast
-    bpc_w=1.3, bpc_l=12, bpcx_w=1.3,     # vbpc diode, extra part joins in fast mode
-    bnc_w=1.3, bnc_l=20, bncx_w=1.05,    # vbnc diode, extra part joins in fast mode
-    lp_units=30,                     # joins the vbn diode in low power
     # fc_stage
     in_w=36, in_l=0.7, in_ng=4,
     tail_units=20,
@@ -129,48 +124,6 @@ P = dict(
 
 def mos(kind, name, d, g, s, b, w, l, ng, note):
     return (kind, name, {'D': d, 'G': g, 'S': s, 'B': b}, {'w': w, 'l': l, 'ng': ng}, note)
-
-
-def bias_dist():
-    p = P
-    nw, nl, pw, pl = p['nunit_w'], p['nunit_l'], p['punit_w'], p['punit_l']
-    ports = [('vdd', 'inout'), ('vss', 'inout'), ('ibias', 'in'), ('modeq', 'in'), ('modeqb', 'in'),
-             ('off', 'in'), ('offb', 'in'),
-             ('vbp', 'out'), ('vbpc', 'out'), ('vbn', 'out'), ('vbnc', 'out'), ('vabp', 'out'), ('vabn', 'out'),
-             ('vbpx', 'out')]
-    d = [
-        mos('p', 'M21', 'ref', 'off', 'ibias', 'vdd', 4, 0.4, 1, 'opens the reference path in power-down, under 20 mV drop at 5 uA'),
-        mos('p', 'M22', 'ibias', 'offb', 'vdd', 'vdd', 2, 0.4, 1, 'pin to vdd in power-down, so the bench current returns to vdd: under 0.1 V at 5 uA'),
-        mos('n', 'M1', 'ref', 'ref', 'vbn', 'vss', nw, nl, 1, 'diode on top of M2 gives the reference its own node'),
-        mos('n', 'M2', 'vbn', 'vbn', 'vss', 'vss', 5 * nw, nl, 5, 'vbn diode: 5 units of 4/6, 1 uA each in fast mode'),
-        mos('n', 'M3', 'refx', 'vbn', 'vss', 'vss', P['lp_units'] * nw, nl, P['lp_units'], '30 more units in low power: every mirror drops to 1/7'),
-        mos('n', 'M4', 'vbn', 'modeqb', 'refx', 'vss', 2, 0.45, 1, 'low-power switch, under 10 mV drop at 4.3 uA'),
-        mos('n', 'M5', 'vbp', 'vbn', 'vss', 'vss', 3 * nw, nl, 3, '3 units: 3.1 / 0.45 uA into the vbp diode'),
-        mos('p', 'M6', 'vbp', 'vbp', 'vdd', 'vdd', 3 * pw, pl, 3, 'vbp diode: 3 units of 4/1, the tail has 20'),
-        mos('n', 'M7', 'vbpc', 'vbn', 'vss', 'vss', nw, nl, 1, '1 unit of vbn feeds the vbpc diode'),
-        mos('p', 'M8', 'vbpc', 'vbpc', 'vdd', 'vdd', p['bpc_w'], p['bpc_l'], 1, 'long diode: top sources keep 0.12 V over VDS,sat at every corner'),
-        mos('p', 'M17', 'bpcx', 'vbpc', 'vdd', 'vdd', p['bpcx_w'], p['bpc_l'], 1, 'joins M8 in fast mode, so vbpc moves less between modes'),
-        mos('p', 'M18', 'vbpc', 'modeqb', 'bpcx', 'vdd', 1, 0.4, 1, 'fast-mode switch for M17'),
-        mos('p', 'M9', 'vbnc', 'vbp', 'vdd', 'vdd', pw, pl, 1, '1 unit of vbp feeds the vbnc diode'),
-        mos('n', 'M10', 'vbnc', 'vbnc', 'vss', 'vss', p['bnc_w'], p['bnc_l'], 1, 'long diode: fold nodes 0.27 to 0.34 V, sinks keep 0.1 V over VDS,sat, cascodes 0.05 V at ff_hot'),
-        mos('n', 'M19', 'bncx', 'vbnc', 'vss', 'vss', p['bncx_w'], p['bnc_l'], 1, 'joins M10 in fast mode, so vbnc moves less between modes'),
-        mos('n', 'M20', 'vbnc', 'modeq', 'bncx', 'vss', 1, 0.45, 1, 'fast-mode switch for M19'),
-        mos('p', 'M11', 'vabn', 'vbp', 'vdd', 'vdd', 2 * pw, pl, 2, '2 units of vbp: 2.1 / 0.3 uA into the vabn stack'),
-        mos('n', 'M12', 'vabn', 'vabn', 'sn', 'vss', p['abn_w'], p['abn_l'], 1, 'one finger of the floating NMOS (5 in ab_output)'),
-        mos('n', 'M13', 'sn', 'sn', 'vss', 'vss', p['on_w'], p['on_l'], 1, 'one finger of the output NMOS (10): Iq about 10 x 2.1 uA'),
-        mos('p', 'M14', 'sp', 'sp', 'vdd', 'vdd', p['op_w'], p['op_l'], 1, 'one finger of the output PMOS (10): Iq about 10 x 2.1 uA'),
-        mos('p', 'M15', 'vabp', 'vabp', 'sp', 'vdd', p['abp_w'], p['abp_l'], 1, 'one finger of the floating PMOS (5 in ab_output)'),
-        mos('n', 'M16', 'vabp', 'vbn', 'vss', 'vss', 2 * nw, nl, 2, '2 units of vbn: 2 / 0.29 uA out of the vabp stack'),
-        mos('n', 'M29', 'vbpx', 'vbn', 'vss', 'vss', nw, nl, 1, 'one unit of vbn into a copy of the vbp diode'),
-        mos('p', 'M30', 'vbpx', 'vbpx', 'vdd', 'vdd', pw, pl, 1, 'vbpx: moves like vbp between modes, about 1.5 times the tail node, for the charge return on vg'),
-        mos('n', 'M23', 'vbn', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: vbn to vss, sinks and mirrors off'),
-        mos('n', 'M24', 'vbnc', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: NMOS cascodes off'),
-        mos('n', 'M25', 'vabn', 'off', 'vss', 'vss', 0.3, 0.45, 1, 'power-down: floating NMOS off'),
-        mos('p', 'M26', 'vbp', 'offb', 'vdd', 'vdd', 0.6, 0.4, 1, 'power-down: tail and vbp mirrors off'),
-        mos('p', 'M27', 'vbpc', 'offb', 'vdd', 'vdd', 0.6, 0.4, 1, 'power-down: PMOS cascodes off'),
-        mos('p', 'M28', 'vabp', 'offb', 'vdd', 'vdd', 0.6, 0.4, 1, 'power-down: floating PMOS off'),
-    ]
-    return 'bias_dist', ports, d
 
 
 def fc_stage():
@@ -244,7 +197,7 @@ def miller_net():
     return 'miller_net', ports, d
 
 
-CELLS = [bias_dist(), fc_stage(), ab_output(), miller_net()]
+CELLS = [fc_stage(), ab_output(), miller_net()]
 
 
 if __name__ == '__main__':
