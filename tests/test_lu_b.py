@@ -12,6 +12,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, 'layout', 'lu_b.py')
 OTA_GDS = os.path.join(ROOT, 'build', 'gds', 'ota.gds')
+BIAS_DIST_GDS = os.path.join(ROOT, 'build', 'gds', 'bias_dist.gds')
 
 sys.path.insert(0, os.path.join(ROOT, 'layout'))
 import lu_b  # noqa: E402
@@ -166,6 +167,15 @@ class OtaTest(unittest.TestCase):
         run = subprocess.run([sys.executable, SCRIPT, OTA_GDS, '--cell', 'ota'],
                              capture_output=True, text=True, timeout=600)
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+
+
+class BiasDistTest(unittest.TestCase):
+    def test_drawn_bias_dist_passes(self):
+        self.assertTrue(os.path.isfile(BIAS_DIST_GDS), f'{BIAS_DIST_GDS} is missing: the bias_dist layout is not drawn yet')
+        run = subprocess.run([sys.executable, SCRIPT, BIAS_DIST_GDS, '--cell', 'bias_dist'],
+                             capture_output=True, text=True, timeout=600)
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        self.assertIn('lu_b = pass', run.stdout)
 
 
 if __name__ == '__main__':
