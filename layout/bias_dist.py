@@ -90,8 +90,8 @@ def to_trunk(net, y, layer):
 
 GAP = 0.6          # between units of a row, activ to activ
 GATE_STEP = 0.6    # gate buses above the activ
-TAP_GAP = 2.0      # tap bottom to activ bottom
-ROW_GAP = 0.6      # top gate bus to the next row's tap
+TAP_GAP = 1.6      # tap bottom to activ bottom
+ROW_GAP = 0.3      # top gate bus to the next row's tap
 TRACK = 0.4        # Metal2 track width, as wide as the via pads so that no notch is left between them
 P_ROWS = []
 
