@@ -508,3 +508,15 @@ The low-power reset, mode-release and wake decks were first run with a largest t
 sign-off run the wake deck then stopped at ff_cold on "timestep too small" at the release edge
 (node ibias, 20.0006 us). With 4 ns it runs at every corner (0.014 % at ff_cold), so the wake deck
 keeps 4 ns. The reset and mode-release decks ran at every corner with 10 ns.
+
+bias_dist over its area budget
+------------------------------
+
+The first drawing of bias_dist took 6,185 um2 against a budget of 2,500 um2, with 1,150 um2 of
+gate. Each row of 4 um wide units needs a substrate tap and a band of gate buses, so the row pitch
+is about 7.5 um for 4 um of channel, and a 4/6 unit with its 0.6 um gap to the next takes 7.3 um of
+row for 6 um of gate. The eight dummies at the ends of the four vbn rows add 190 um2 of gate alone.
+Moving the tap to 1.6 um under the activ and the next row 0.3 um above the top gate bus brings the
+cell to 5,781 um2, still more than twice the budget. A count of the fingers for rows in one
+diffusion gives only 5 % less width, because an odd number of units ends a row at a drain, which
+needs a dummy of its own. The budget needs rows that share taps and gate buses, so it stays open.
