@@ -7,8 +7,8 @@ E {}
 T {bias_dist: 5 uA reference in, one vbn diode, then NMOS and PMOS mirrors out to the op amp's bias lines.
 Unit currents are fast / low-power mode at tt. Low power adds M3 to the vbn diode, so every mirror drops to 1/7.} 100 -620 0 0 0.35 0.35 {}
 T {In power-down: ibias at vdd (M22), ref and vbpx float, vbn, vbnc and vabn at vss, vbp, vbpc and vabp at vdd.
-Every mirror and diode is then off.} 100 460 0 0 0.3 0.3 {}
-T {power-down} 100 520 0 0 0.4 0.4 {}
+Every mirror and diode is then off.} 100 780 0 0 0.3 0.3 {}
+T {power-down} 100 460 0 0 0.4 0.4 {}
 T {reference and vbn diode} 100 -520 0 0 0.4 0.4 {}
 T {vbn mirrors and their PMOS diodes} 860 -520 0 0 0.4 0.4 {}
 T {vbp mirrors and their NMOS diodes} 2860 -520 0 0 0.4 0.4 {}
