@@ -513,10 +513,12 @@ bias_dist over its area budget
 ------------------------------
 
 The first drawing of bias_dist took 6,185 um2 against a budget of 2,500 um2, with 1,150 um2 of
-gate. Each row of 4 um wide units needs a substrate tap and a band of gate buses, so the row pitch
-is about 7.5 um for 4 um of channel, and a 4/6 unit with its 0.6 um gap to the next takes 7.3 um of
-row for 6 um of gate. The eight dummies at the ends of the four vbn rows add 190 um2 of gate alone.
-Moving the tap to 1.6 um under the activ and the next row 0.3 um above the top gate bus brings the
-cell to 5,781 um2, still more than twice the budget. A count of the fingers for rows in one
-diffusion gives only 5 % less width, because an odd number of units ends a row at a drain, which
-needs a dummy of its own. The budget needs rows that share taps and gate buses, so it stays open.
+gate. Each row of 4 um wide units had its own substrate tap and band of gate buses, so the row
+pitch was about 7.5 um for 4 um of channel, and a 4/6 unit with its 0.6 um gap to the next takes
+7.3 um of row for 6 um of gate. Moving the tap to 1.6 um under the activ and the next row 0.3 um
+above the top gate bus gave 5,781 um2. The vbn mirror was then redrawn as three pairs of rows that
+face one band of gate buses and share their taps, which gives 4,854 um2, still almost twice the
+budget. The twelve dummies at the row ends hold 290 um2 of gate alone, and the PMOS row and the
+row of long vbnc diodes and switches leave much of the cell's width empty. A count of the fingers
+for rows in one diffusion gives only 5 % less width, because an odd number of units ends a row at
+a drain, which needs a dummy of its own. The budget stays open.

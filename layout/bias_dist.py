@@ -96,28 +96,23 @@ TRACK = 0.4        # Metal2 track width, as wide as the via pads so that no notc
 P_ROWS = []
 
 
-def row(y0, kind, units, tracks, gates):
-    """Place units left to right; every S/D stripe drops to the Metal2 track of its net, gates to Metal1 buses above.
+def devices(kind, y_act, units, tracks):
+    """Place units left to right from X_ROWS; every S/D stripe drops to the Metal2 track of its net.
 
     units: (w per finger, l, ng, gate, source, drain) with stripes source, drain, source...
     tracks: net -> y of its Metal2 track from the activ bottom (negative: below the activ)
-    gates: gate nets from the lowest bus up
+    Returns the row's x extent and its gate fingers (x, half width, bottom, top, gate).
     """
     model = 'pmosHV' if kind == 'p' else 'nmosHV'
-    depth = max([0.0] + [-t for t in tracks.values()])
-    y_tap = y0
-    y_act = snap(y0 + TAP_GAP + depth + (0.6 if depth else 0.0))
-    height = max(u[0] for u in units)
     x = X_ROWS + 1.0
-    spans = {net: [] for net in list(tracks) + list(gates)}
-    first = x
+    spans = {net: [] for net in tracks}
+    fingers = []
     for w, l, ng, gate, source, drain in units:
         cell = pcell(model, w=f'{w * ng:g}u', l=f'{l:g}u', ng=ng)
         bbox = shapes_of(cell, 'activ')
         left = min(b.left for b in bbox)
         trans = place(cell, x - left, y_act)
         stripes = sorted(shapes_of(cell, 'm1', trans), key=lambda b: b.left)
-        fingers = sorted(shapes_of(cell, 'poly', trans), key=lambda b: b.left)
         for k, stripe in enumerate(stripes):
             net = source if k % 2 == 0 else drain
             xc = stripe.center().x
@@ -126,37 +121,85 @@ def row(y0, kind, units, tracks, gates):
             if ty - 0.2 < stripe.bottom or ty + 0.2 > stripe.top:
                 box('m1', stripe.left, min(ty - 0.2, stripe.bottom), stripe.right, max(ty + 0.2, stripe.top))
             via('via1', xc, ty)
-        gate_y = y_act + height + GATE_STEP * (1 + gates.index(gate))
-        for finger in fingers:
-            xc = finger.center().x
-            half = max(finger.width(), 0.3) / 2
-            box('poly', xc - half, finger.top - 0.05, xc + half, gate_y + 0.15)
-            pad('cont', xc, gate_y, 0.08)
-            spans[gate].append(xc)
+        for finger in shapes_of(cell, 'poly', trans):
+            fingers.append((finger.center().x, max(finger.width(), 0.3) / 2, finger.bottom, finger.top, gate))
         x += max(b.right for b in bbox) - left + GAP
-    last = x - GAP
 
     for net, ty in tracks.items():
         xt = to_trunk(net, y_act + ty, 'm2')
         box('m2', min(xt, min(spans[net])) - 0.15, y_act + ty - TRACK / 2,
             max(xt, max(spans[net])) + 0.15, y_act + ty + TRACK / 2)
-    for k, gate in enumerate(gates):
-        gy = y_act + height + GATE_STEP * (1 + k)
+    return X_ROWS + 1.0, x - GAP, fingers
+
+
+def gate_buses(fingers, gates, bus_y):
+    """Each finger's poly runs up or down to the Metal1 bus of its gate, and each bus to its trunk."""
+    spans = {gate: [] for gate in gates}
+    for xc, half, bottom, top_edge, gate in fingers:
+        gy = bus_y[gates.index(gate)]
+        if gy > top_edge:
+            box('poly', xc - half, top_edge - 0.05, xc + half, gy + 0.15)
+        else:
+            box('poly', xc - half, gy - 0.15, xc + half, bottom + 0.05)
+        pad('cont', xc, gy, 0.08)
+        spans[gate].append(xc)
+    for gate, gy in zip(gates, bus_y):
         xt = to_trunk(gate, gy, 'm1')
         box('m1', min(xt, min(spans[gate])) - 0.15, gy - 0.13, max(xt, max(spans[gate])) + 0.15, gy + 0.13)
+
+
+def tap_row(kind, y, first, last):
+    tap = pcell('ntap1' if kind == 'p' else 'ptap1', w=f'{snap(last - first + 1.0):g}u', l='1u')
+    place(tap, first - 0.5, y)
+    to_trunk('vdd' if kind == 'p' else 'vss', y + 0.5, 'm1')
+
+
+def row(y0, kind, units, tracks, gates, tap=True):
+    """One row over its tap (or over the tap of the pair below, with tap=False), gate buses above."""
+    depth = max([0.0] + [-t for t in tracks.values()])
+    y_act = snap(y0 + TAP_GAP + depth + (0.6 if depth else 0.0))
+    height = max(u[0] for u in units)
+    first, last, fingers = devices(kind, y_act, units, tracks)
+    bus_y = [y_act + height + GATE_STEP * (1 + k) for k in range(len(gates))]
+    gate_buses(fingers, gates, bus_y)
 
     # wells and tap
     top_y = y_act + height + GATE_STEP * (len(gates) + 1)
     box('tgo', first - 0.6, y_act - 0.6, last + 0.6, y_act + height + 0.6)
     if kind == 'p':
         box('psd', first - 0.3, y_act - 0.4, last + 0.3, y_act + height + 0.4)
-    tap = pcell('ntap1' if kind == 'p' else 'ptap1', w=f'{snap(last - first + 1.0):g}u', l='1u')
-    place(tap, first - 0.5, y_tap)
-    supply = 'vdd' if kind == 'p' else 'vss'
-    to_trunk(supply, y_tap + 0.5, 'm1')
+    if tap:
+        tap_row(kind, y0, first, last)
     if kind == 'p':
         P_ROWS.append((y0, top_y + ROW_GAP, last))
     return top_y + ROW_GAP
+
+
+def pair(y0, lower, upper, gates, bottom_tap):
+    """Two NMOS rows of 4 um units facing one band of gate buses, a tap under and over them.
+
+    lower and upper: (units, tracks). Returns the y of the top tap, which the next pair shares.
+    """
+    y_lower = snap(y0 + TAP_GAP)
+    bus_y = [y_lower + 4 + GATE_STEP * (1 + k) for k in range(len(gates))]
+    y_upper = y_lower + 4 + GATE_STEP * (len(gates) + 1)
+    first, last_lower, fingers = devices('n', y_lower, *lower)
+    _, last_upper, upper_fingers = devices('n', y_upper, *upper)
+
+    # a lower finger rising past the bus of the upper finger above it would meet that finger's poly
+    for xc, _, _, _, gate in fingers:
+        for x_up, _, _, _, gate_up in upper_fingers:
+            if abs(x_up - xc) < 1.0 and gate != gate_up and gates.index(gate) >= gates.index(gate_up):
+                raise RuntimeError(f'{gate} finger at {xc:.2f} under a {gate_up} finger')
+    gate_buses(fingers + upper_fingers, gates, bus_y)
+
+    last = max(last_lower, last_upper)
+    box('tgo', first - 0.6, y_lower - 0.6, last + 0.6, y_upper + 4.6)
+    if bottom_tap:
+        tap_row('n', y0, first, last)
+    y_top = y_upper + 4 + TAP_GAP - 1.0
+    tap_row('n', y_top, first, last)
+    return y_top
 
 
 # device table: (w per finger, l, ng, gate, source, drain)
@@ -184,19 +227,22 @@ def units(table, pattern, dummy):
     return [dummy] + [table[letter] for letter in pattern] + [dummy]
 
 
-# vbn mirror in four rows, 1:5:30 of M1, M2 and M3 and the outputs spread about the middle
-VBN_ROWS = ['BBBBBBBBBBB', 'BBACEDECABB', 'BBACFARABB', 'BBBBBBBBBBB']
-for pattern in VBN_ROWS:
-    assert len(pattern) in (10, 11)
+# vbn mirror in three pairs of rows, 1:5:30 of M1, M2 and M3 and the outputs about the middle pair
+VBN_ROWS = ['BBBBBBB', 'BBBABBBB', 'BACFRAB', 'CAEDEAC', 'BBBBBBB', 'BBBBBBB']
 assert ''.join(VBN_ROWS).count('B') == 30 and ''.join(VBN_ROWS).count('A') == 5
 
-y = 0.0
-for pattern in VBN_ROWS:
+
+def vbn_row(pattern):
     nets = {VBN[letter][5] for letter in pattern} | {VBN[letter][4] for letter in pattern}
     order = [net for net in ('vss', 'refx', 'vbn', 'vbp', 'vbpc', 'vabp', 'vbpx', 'ref') if net in nets]
-    tracks = {net: 0.3 + 0.65 * k for k, net in enumerate(order)}
-    gates = ['vbn', 'ref', 'vss'] if 'R' in pattern else ['vbn', 'vss']
-    y = row(y, 'n', units(VBN, pattern, N_DUMMY), tracks, gates)
+    return units(VBN, pattern, N_DUMMY), {net: 0.3 + 0.65 * k for k, net in enumerate(order)}
+
+
+y = 0.0
+for k in range(0, len(VBN_ROWS), 2):
+    lower, upper = VBN_ROWS[k], VBN_ROWS[k + 1]
+    gates = ['ref', 'vbn', 'vss'] if 'R' in lower else ['vss', 'vbn']
+    y = pair(y, vbn_row(lower), vbn_row(upper), gates, bottom_tap=(k == 0))
 
 # vbnc diode and its fast-mode part, the low-power switch, the vabn stack and the power-down pulls
 y = row(y, 'n', [(1.3, 20, 1, 'vbnc', 'vss', 'vbnc'),       # M10
@@ -209,7 +255,7 @@ y = row(y, 'n', [(1.3, 20, 1, 'vbnc', 'vss', 'vbnc'),       # M10
                  (1.6, 0.6, 1, 'sn', 'vss', 'sn'),          # M13
                  (0.3, 0.45, 1, 'off', 'vss', 'vabn')],     # M25
         {'vss': 0.3, 'vbnc': 1.0, 'bncx': 1.65, 'refx': -0.6, 'vbn': -1.25, 'sn': -1.9, 'vabn': -2.55},
-        ['vbnc', 'modeq', 'off', 'modeqb', 'vabn', 'sn'])
+        ['vbnc', 'modeq', 'off', 'modeqb', 'vabn', 'sn'], tap=False)
 y += 2.0
 
 # every PMOS in one row: vbp mirror with the vbpx copy, the vabp stack, vbpc diode, switches and pulls
