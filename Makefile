@@ -48,7 +48,7 @@ build/bench/%.spice: build/netlist/%.spice
 	$(RESTORE) $< > $@
 
 # drawn cells, one script each
-DRAWN := ota sc_network
+DRAWN := ota sc_network bias_dist
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

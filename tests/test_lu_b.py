@@ -12,7 +12,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, 'layout', 'lu_b.py')
 GDS = os.path.join(ROOT, 'build', 'gds')
-DRAWN = ['ota', 'sc_network']
+DRAWN = ['ota', 'sc_network', 'bias_dist']
 
 sys.path.insert(0, os.path.join(ROOT, 'layout'))
 import lu_b  # noqa: E402
