@@ -44,7 +44,7 @@ build/bench/%.spice: build/netlist/%.spice
 	$(RESTORE) $< > $@
 
 # drawn cells, one script each
-DRAWN := ota
+DRAWN := ota nonoverlap
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

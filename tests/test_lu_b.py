@@ -1,4 +1,4 @@
-"""Known answers for our own LU.b measurement on layouts drawn at run time, and the drawn ota."""
+"""Known answers for our own LU.b measurement on layouts drawn at run time, and the drawn cells."""
 
 import math
 import os
@@ -12,6 +12,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, 'layout', 'lu_b.py')
 OTA_GDS = os.path.join(ROOT, 'build', 'gds', 'ota.gds')
+NONOVERLAP_GDS = os.path.join(ROOT, 'build', 'gds', 'nonoverlap.gds')
 
 sys.path.insert(0, os.path.join(ROOT, 'layout'))
 import lu_b  # noqa: E402
@@ -166,6 +167,16 @@ class OtaTest(unittest.TestCase):
         run = subprocess.run([sys.executable, SCRIPT, OTA_GDS, '--cell', 'ota'],
                              capture_output=True, text=True, timeout=600)
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+
+
+class NonoverlapTest(unittest.TestCase):
+    def test_drawn_nonoverlap_passes(self):
+        self.assertTrue(os.path.isfile(NONOVERLAP_GDS),
+                        f'{NONOVERLAP_GDS} is missing: the nonoverlap layout is not drawn yet')
+        run = subprocess.run([sys.executable, SCRIPT, NONOVERLAP_GDS, '--cell', 'nonoverlap'],
+                             capture_output=True, text=True, timeout=600)
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        self.assertIn('lu_b = pass', run.stdout)
 
 
 if __name__ == '__main__':
