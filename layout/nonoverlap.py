@@ -100,9 +100,8 @@ def wake_stage(k):
 # rows in signal-flow order, each from left to right
 
 ROWS = [
-    # power-down buffers, clock input, phase 1
-    [inverter('PD1', 'pd', 'offb', 0.6, 1.5), inverter('PD2', 'offb', 'off', 0.6, 1.5),
-     nor2('CKG', 'off', 'clk', 'clkb', 0.3, 0.6), inverter('CK', 'clkb', 'ck'),
+    # clock input, phase 1
+    [nor2('CKG', 'off', 'clk', 'clkb', 0.3, 0.6), inverter('CK', 'clkb', 'ck'),
      nor3('NOR1', 'off', 'clkb', 'p2', 'a1', 0.3, 1.8),
      delay('D11', 'a1', 'a1b'), delay('D12', 'a1b', 'a1_2'), delay('D13', 'a1_2', 'a1_3'),
      delay('D14', 'a1_3', 'a1d'),
@@ -130,7 +129,8 @@ ROWS = [
                      inverter('SRB', 'rq', 'srb'), inverter('SR', 'srb', 'sr')],
     # wake stages two to four, and the choice of count
     wake_stage(2) + wake_stage(3),
-    [tgate('TB1', 'wsf4', 'busy', 'modeq', 'modeqb'), tgate('TB2', 'wsf2', 'busy', 'modeqb', 'modeq')]
+    [inverter('PD1', 'pd', 'offb', 0.6, 1.5), inverter('PD2', 'offb', 'off', 0.6, 1.5),
+     tgate('TB1', 'wsf4', 'busy', 'modeq', 'modeqb'), tgate('TB2', 'wsf2', 'busy', 'modeqb', 'modeq')]
     + wake_stage(4),
 ]
 
@@ -146,12 +146,12 @@ P_TO_TAP = 1.0      # PMOS activ top to the vdd tap line
 STUB = 0.08         # half width of a Metal1 stub
 
 # ports leave on the track of the named row; phases on the right, inputs on the left
-PORTS = {'pd': ('left', 0), 'clk': ('left', 0), 'mode': ('left', 1), 'rst': ('left', 2),
+PORTS = {'pd': ('left', 5), 'clk': ('left', 0), 'mode': ('left', 1), 'rst': ('left', 2),
          'p1': ('right', 0), 'p1b': ('right', 0), 'p1e': ('right', 0), 'p1eb': ('right', 0),
          'p2': ('right', 1), 'p2b': ('right', 1), 'p2e': ('right', 1), 'p2eb': ('right', 1)}
 
 # labels on a track of the named row: the other ports and the nets that benches set or probe
-LABELS = {'off': 0, 'offb': 0, 'modeq': 2, 'modeqb': 2, 'sl': 2, 'sr': 3, 'srb': 3, 'rq': 3, 'ws1': 3,
+LABELS = {'off': 5, 'offb': 5, 'modeq': 2, 'modeqb': 2, 'sl': 2, 'sr': 3, 'srb': 3, 'rq': 3, 'ws1': 3,
           'ws2': 4, 'ws3': 4, 'ws4': 5}
 
 
@@ -237,12 +237,12 @@ for index, (devices, pins, rails, bridges, width) in enumerate(PLACED):
 # Metal3 columns between rows: net, x, rows where it drops onto the net's tracks
 COLUMNS = [
     ('a1', 12.0, (0, 2, 3, 4, 5)), ('a1b', 13.45, (0, 2, 3, 4, 5)), ('a1', 0.4, (1, 3)), ('a1b', 0.85, (1, 3)),
-    ('offb', 1.3, (0, 3)), ('offb', 9.97, (3, 4)), ('offb', 12.73, (4, 5)), ('off', 16.84, (0, 3)),
-    ('ck', 6.2, (0, 1)), ('p1', 23.0, (0, 1)), ('p2', 20.3, (0, 1)), ('msb', 3.0, (1, 2)), ('msf', 4.0, (1, 2)),
+    ('off', 3.5, (0, 5)), ('off', 16.84, (0, 3)), ('offb', 9.97, (3, 4)), ('offb', 15.0, (4, 5)),
+    ('ck', 4.8, (0, 1)), ('p1', 20.27, (0, 1)), ('p2', 20.8, (0, 1)), ('msb', 3.0, (1, 2)), ('msf', 4.0, (1, 2)),
     ('modeqb', 1.72, (2, 5)), ('modeq', 2.15, (2, 5)), ('busy', 2.57, (2, 5)), ('rq', 14.75, (2, 3)),
     ('rmb', 13.9, (2, 3)), ('wq1', 8.2, (3, 4)), ('wq3', 20.6, (4, 5)), ('wsf2', 8.8, (4, 5))]
 
-EDGE_LEFT = -2.4
+EDGE_LEFT = -1.6
 EDGE_RIGHT = max(width for *_, width in PLACED) + 0.6
 
 
@@ -267,16 +267,17 @@ def segments(row, pins):
 # takes its NMOS gates on the lower and its PMOS gates on the upper one
 TRACKS = [
     # row 0
-    ['pd off a1_3 a1d p1',
-     'clk ck a1 p1e',
-     'offb clkb p2 p1b',
-     'a1b a1_2 p1eb',],
+    ['clk ck p2 p1eb',
+     'off a1d p1',
+     'clkb a1b a1_3 p1b',
+     'a1 p1e',
+     'a1_2',],
     # row 1
-    ['a1b msb ck p1',
+    ['a1b msb ck p1 p2eb',
      'mode ms a2 p2e',
      'a1 a2b a2_2 a2_3 a2d p2',
      'msf p2b',
-     'a1b p2eb',],
+     'a1b',],
     # row 2
     ['modeqb rdb a1b',
      'rst rq rmf sl',
@@ -290,10 +291,9 @@ TRACKS = [
     ['a1b srb',
      'wm1 ws1 rmb rq sr',
      'a1',
-     'offb rs',
+     'wmb1 wq1 offb rs',
      'a1b rsf',
-     'wmb1 wq1 off',
-     'wmf1 wsf1',],
+     'wmf1 wsf1 off',],
     # row 4
     ['a1b',
      'wq1 offb',
@@ -303,14 +303,14 @@ TRACKS = [
      'wmb2 wq2 wmb3 wsf3',
      'wmf2 wsf2 wmf3',],
     # row 5
-    ['modeqb a1b',
-     'wsf4',
+    ['pd modeqb a1b',
+     'busy wq3',
      'modeq a1',
-     'busy wm4 ws4',
-     'modeqb a1b',
-     'wsf2 wq4 offb',
-     'wq3',
-     'wmb4',
+     'offb',
+     'modeqb wsf2 a1b',
+     'wsf4',
+     'off wm4 ws4',
+     'wmb4 wq4',
      'wmf4',],
 ]
 
@@ -506,22 +506,23 @@ for net, x, rows in COLUMNS:
 
 # tap lines, supply rails and the NWell over each pair of PMOS rows
 
-X_VSS, X_VDD = EDGE_LEFT + 0.5, EDGE_LEFT + 1.3
-tap_width = snap(EDGE_RIGHT - EDGE_LEFT)
+X_VSS, X_VDD = EDGE_LEFT + 0.4, EDGE_LEFT + 1.0
+tap_left, tap_right = EDGE_LEFT + WELL, EDGE_RIGHT - WELL
+tap_width = snap(tap_right - tap_left)
 straps = {'vss': [], 'vdd': []}
 for line in range(len(ROW) + 1):
     level = ROW[line].y0 if line < len(ROW) else Y_TOP
     if line % 2 == 0:
-        place(top, pcell('ptap1', w=f'{tap_width:g}u', l='0.3u'), EDGE_LEFT, level - 0.15)
+        place(top, pcell('ptap1', w=f'{tap_width:g}u', l='0.3u'), tap_left, level - 0.15)
         box(top, 'm1', EDGE_LEFT, level - 0.15, EDGE_RIGHT, level + 0.15)
         supply, x = 'vss', X_VSS
     else:
-        place(top, pcell('ntap1', w=f'{tap_width:g}u', l='1u'), EDGE_LEFT, level - 0.5)
+        place(top, pcell('ntap1', w=f'{tap_width:g}u', l='1u'), tap_left, level - 0.5)
         box(top, 'm1', EDGE_LEFT, level - 0.3, EDGE_RIGHT, level + 0.3)
         below, above = ROW[line - 1], ROW[line] if line < len(ROW) else None
         well_bottom = below.y(below.p_bottom - WELL)
         well_top = above.y(above.p_bottom - WELL) if above else level + 0.5 + WELL
-        box(top, 'nwell', EDGE_LEFT - WELL, well_bottom, EDGE_RIGHT + WELL, well_top)
+        box(top, 'nwell', EDGE_LEFT, well_bottom, EDGE_RIGHT, well_top)
         supply, x = 'vdd', X_VDD
     pad(top, 'via1', x, level, 0.095)
     pad(top, 'm2', x, level, 0.2)
@@ -533,7 +534,8 @@ for supply, x in (('vss', X_VSS), ('vdd', X_VDD)):
     box(top, 'm3pin', x - 0.19, max(levels) - 0.2, x + 0.19, max(levels) + 0.2)
     top.shapes(LAYER['m3pin']).insert(pya.DText(supply, pya.DTrans(x, max(levels))))
 
-box(top, 'tgo', EDGE_LEFT - 0.5, -0.65, EDGE_RIGHT + 0.5, Y_TOP + 0.65)
+# one ThickGateOx over the whole cell, 0.3 um past the outer tap lines
+box(top, 'tgo', EDGE_LEFT, -0.45, EDGE_RIGHT, Y_TOP + 0.45)
 
 
 # labels on Metal2
