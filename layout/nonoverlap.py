@@ -97,7 +97,12 @@ def wake_stage(k):
             tgate(f'TW{k}4', wsf, ws, 'a1b', 'a1')]
 
 
-# rows in signal-flow order, each from left to right
+def backwards(gates):
+    return [Gate(gate.name, gate.n[::-1], gate.p[::-1], gate.wn, gate.wp, gate.ln, gate.lp) for gate in reversed(gates)]
+
+
+# rows in signal-flow order, from left to right except the last wake stage, which runs back
+# towards its input above the third stage
 
 ROWS = [
     # clock input, phase 1
@@ -131,7 +136,7 @@ ROWS = [
     wake_stage(2) + wake_stage(3),
     [inverter('PD1', 'pd', 'offb', 0.6, 1.5), inverter('PD2', 'offb', 'off', 0.6, 1.5),
      tgate('TB1', 'wsf4', 'busy', 'modeq', 'modeqb'), tgate('TB2', 'wsf2', 'busy', 'modeqb', 'modeq')]
-    + wake_stage(4),
+    + backwards(wake_stage(4)),
 ]
 
 
@@ -237,7 +242,7 @@ for index, (devices, pins, rails, bridges, width) in enumerate(PLACED):
 # Metal3 columns between rows: net, x, rows where it drops onto the net's tracks
 COLUMNS = [
     ('a1', 12.0, (0, 2, 3, 4, 5)), ('a1b', 13.45, (0, 2, 3, 4, 5)), ('a1', 0.4, (1, 3)), ('a1b', 0.85, (1, 3)),
-    ('off', 3.5, (0, 5)), ('off', 16.84, (0, 3)), ('offb', 9.97, (3, 4)), ('offb', 15.0, (4, 5)),
+    ('off', 3.5, (0, 5)), ('off', 16.84, (0, 3)), ('offb', 9.97, (3, 4, 5)),
     ('ck', 4.8, (0, 1)), ('p1', 20.27, (0, 1)), ('p2', 20.8, (0, 1)), ('msb', 3.0, (1, 2)), ('msf', 4.0, (1, 2)),
     ('modeqb', 1.72, (2, 5)), ('modeq', 2.15, (2, 5)), ('busy', 2.57, (2, 5)), ('rq', 14.75, (2, 3)),
     ('rmb', 13.9, (2, 3)), ('wq1', 8.2, (3, 4)), ('wq3', 20.6, (4, 5)), ('wsf2', 8.8, (4, 5))]
@@ -304,14 +309,12 @@ TRACKS = [
      'wmf2 wsf2 wmf3',],
     # row 5
     ['pd modeqb a1b',
-     'busy wq3',
+     'offb wmb4 wq3',
      'modeq a1',
-     'offb',
-     'modeqb wsf2 a1b',
-     'wsf4',
-     'off wm4 ws4',
-     'wmb4 wq4',
-     'wmf4',],
+     'off wsf2 wm4',
+     'modeqb wq4 a1b',
+     'busy ws4 wmf4',
+     'wsf4',],
 ]
 
 
