@@ -508,3 +508,23 @@ The low-power reset, mode-release and wake decks were first run with a largest t
 sign-off run the wake deck then stopped at ff_cold on "timestep too small" at the release edge
 (node ibias, 20.0006 us). With 4 ns it runs at every corner (0.014 % at ff_cold), so the wake deck
 keeps 4 ns. The reset and mode-release decks ran at every corner with 10 ns.
+
+PMOS gates off their NMOS gates in shared diffusion
+---------------------------------------------------
+
+The first nonoverlap layout drew each multi-input gate as one diffusion chain
+per side. The HV NMOS steps 0.83 um from gate to gate and the HV PMOS 0.78 um,
+so each PMOS gate sat 0.05 um further off its NMOS gate along the chain, and
+the poly contacts of the three- and four-input gates came within 0.145 um of
+the stripe pads beside them (M1.b, nine places). The same chains left a 0.015 um
+pSD gap between neighbouring gates (pSD.b) and 0.3 um stripes on the inner
+nodes too small for M1.d. Multi-input gates are now drawn one device per
+column at a common pitch, with NMOS and PMOS on one centre line and the inner
+nodes bridged in Metal1.
+
+pSD of the substrate tap too close to the NMOS gates
+----------------------------------------------------
+
+With the NMOS activ 0.5 um above the tap line, the pSD of the ptap ended
+0.32 um from every NMOS gate, against 0.40 um for pSD.j1 inside
+ThickGateOx (92 places). The NMOS activ now starts 0.6 um above the tap line.
