@@ -151,7 +151,7 @@ LABELS = {'off': 5, 'offb': 5, 'modeq': 2, 'modeqb': 2, 'sr': 3, 'srb': 3,
 
 # row geometry, from the vss tap line of a row drawn upright
 
-GAP = 0.25          # activ to activ between gates
+GAP = 0.21          # activ to activ between gates
 Y_N = 0.6           # NMOS activ bottom, pSD.j1 from the tap
 TO_TRACK = 0.4      # activ edge to the nearest track
 PITCH = 0.42        # Metal2 tracks
@@ -267,11 +267,11 @@ COLUMNS = [
 
 TRACKS = [
     # row 0
-    ['clk ck p2 p1eb',
-     'off a1d p1',
-     'clkb a1b a1_3 p1b',
-     'a1 p1e',
-     'a1_2'],
+    ['clk ck p2 p1e',
+     'off p1b',
+     'clkb a1b a1_3 a1d p1',
+     'a1',
+     'a1_2 p1eb'],
     # row 1
     ['a1b msb ck p1 p2eb',
      'mode ms a2 p2e',
@@ -289,10 +289,10 @@ TRACKS = [
      'change rmb'],
     # row 3
     ['a1b srb',
-     'wm1 ws1 rmb rq sr',
+     'wm1 ws1 rmb rsf sr',
      'a1',
      'wmb1 wq1 offb rs',
-     'a1b rsf',
+     'a1b rq',
      'wmf1 wsf1 off'],
     # row 4
     ['a1b',
