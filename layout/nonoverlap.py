@@ -492,6 +492,36 @@ for net, x, rows in COLUMNS:
             raise RuntimeError(f'columns {other} and {net} collide at x {x}')
     drawn.append((x, bottom, upper, net))
 
+# every net in one piece: the tracks of a row are joined by a stripe that crosses the channel
+# or by a column, and the rows by columns
+joined = {}
+
+
+def root(node):
+    while joined.setdefault(node, node) != node:
+        node = joined[node]
+    return node
+
+
+def join(first, second):
+    joined[root(first)] = root(second)
+
+
+for row in ROW:
+    for pin in row.pins:
+        tracks = [(pin.net, row.index, t) for t in tracks_of(row, pin)]
+        for node in tracks:
+            join(node, tracks[0])
+    for net, x, rows in COLUMNS:
+        if row.index in rows:
+            for t in row.net_tracks(net):
+                join((net, row.index, t), (net, rows[0], ROW[rows[0]].net_tracks(net)[0]))
+for net in {pin.net for row in ROW for pin in row.pins}:
+    pieces = {root((net, row.index, t)) for row in ROW if net in {pin.net for pin in row.pins}
+              for t in row.net_tracks(net)}
+    if len(pieces) > 1:
+        raise RuntimeError(f'net {net} is drawn in {len(pieces)} pieces')
+
 
 # tap lines, supply rails and straps, one NWell over each pair of PMOS rows
 
