@@ -172,6 +172,12 @@ class Pin:
     def x(self):
         return self.xn if self.side == 'n' else self.xp
 
+    @property
+    def centre(self):
+        """Middle of the stripe or of the gate."""
+        wn, wp, ln, lp = self.size
+        return self.x + ((ln if self.side == 'n' else lp) / 2 if self.gate else 0)
+
 
 def place_gate(gate, x):
     """Devices, pins, supply stripes and junction bridges of one gate whose activ starts at x.
@@ -446,7 +452,8 @@ def draw_row(row):
             single.append((pin, tracks[0]))
     for lower, t_lower in single:
         for upper, t_upper in single:
-            if lower.side == 'n' and upper.side == 'p' and abs(lower.xn - upper.xp) < 0.3 and t_upper < t_lower + 2:
+            if lower.side == 'n' and upper.side == 'p' and abs(lower.centre - upper.centre) < 0.3 \
+                    and t_upper < t_lower + 2:
                 raise RuntimeError(f'row {row.index}: {lower.net} and {upper.net} meet in one column')
 
     # Metal2 tracks, at least 0.8 um long for Mn.d
