@@ -252,7 +252,7 @@ for _, pins, *_ in PLACED:
 PLACED = [(devices, [pin for pin in pins if pin.gate or COUNT[pin.net] > 1 or pin.net in PORTS or pin.net in LABELS],
            rails, bridges, width) for devices, pins, rails, bridges, width in PLACED]
 
-EDGE_LEFT = -1.6
+EDGE_LEFT = -0.6
 EDGE_RIGHT = max(width for *_, width in PLACED) + 0.6
 EDGES = (EDGE_LEFT, EDGE_RIGHT)
 
@@ -532,7 +532,12 @@ for net in {pin.net for row in ROW for pin in row.pins}:
 
 # tap lines, supply rails and straps, one NWell over each pair of PMOS rows
 
-X_VSS, X_VDD = EDGE_LEFT + 0.4, EDGE_LEFT + 1.0
+# the supply straps run over the rows in a lane that no column uses
+X_VSS, X_VDD = 5.8, 6.6
+for x in (X_VSS, X_VDD):
+    for other_x, _, _, other in drawn:
+        if abs(other_x - x) < 0.5:
+            raise RuntimeError(f'a supply strap at x {x} meets the column of {other}')
 tap_left = EDGE_LEFT + WELL
 tap_width = snap(EDGE_RIGHT - WELL - tap_left)
 straps = {'vss': [], 'vdd': []}
