@@ -131,12 +131,12 @@ ROWS = [
     wake_stage(1) + [tgate('TR3', 'rmb', 'rs', 'a1', 'a1b'), inverter('R3', 'rs', 'rq'),
                      nor2('R4', 'rq', 'off', 'rsf', 0.3, 0.6), tgate('TR4', 'rsf', 'rs', 'a1b', 'a1'),
                      inverter('SRB', 'rq', 'srb'), inverter('SR', 'srb', 'sr')],
-    # wake stages two and three
-    wake_stage(2) + wake_stage(3),
-    # power-down buffers, choice of count, wake stage four
+    # wake stages two and three, but for the last gate of three
+    wake_stage(2) + wake_stage(3)[:-1],
+    # power-down buffers, choice of count, wake stage four, last gate of stage three
     [inverter('PD1', 'pd', 'offb', 0.6, 1.5), inverter('PD2', 'offb', 'off', 0.6, 1.5),
      tgate('TB1', 'wsf4', 'busy', 'modeq', 'modeqb'), tgate('TB2', 'wsf2', 'busy', 'modeqb', 'modeq')]
-    + backwards(wake_stage(4)),
+    + backwards(wake_stage(4)) + wake_stage(3)[-1:],
 ]
 
 # ports leave on a track of the named row, the phases on the right and the inputs on the left
@@ -264,7 +264,8 @@ COLUMNS = [
     ('off', 3.5, (0, 5)), ('off', 16.84, (0, 3)), ('offb', 9.97, (3, 4, 5)), ('ck', 4.8, (0, 1)),
     ('p1', 20.27, (0, 1)), ('p2', 20.8, (0, 1)), ('msb', 3.0, (1, 2)), ('msf', 4.0, (1, 2)),
     ('modeqb', 1.72, (2, 5)), ('modeq', 2.15, (2, 5)), ('busy', 2.57, (2, 5)), ('rq', 14.75, (2, 3)),
-    ('rmb', 13.9, (2, 3)), ('wq1', 8.2, (3, 4)), ('wq3', 20.6, (4, 5)), ('wsf2', 8.8, (4, 5))]
+    ('rmb', 13.9, (2, 3)), ('wq1', 8.2, (3, 4)), ('wq3', 19.9, (4, 5)), ('ws3', 18.39, (4, 5)),
+    ('wsf3', 20.7, (4, 5)), ('wsf2', 8.8, (4, 5))]
 
 
 # Metal2 tracks of each row, from the NMOS side up. A net on two tracks of a row takes its NMOS
@@ -301,19 +302,19 @@ TRACKS = [
      'a1b rq',
      'wmf1 wsf1 off'],
     # row 4
-    ['a1b',
+    ['a1b wmb3 ws3 wsf3',
      'wq1 offb',
-     'a1',
-     'wm2 ws2 wm3 ws3',
-     'a1b wq3',
-     'wmb2 wq2 wmb3 wsf3',
-     'wmf2 wsf2 wmf3'],
+     'a1 wq3',
+     'wm2 ws2 wm3',
+     'a1b',
+     'wmb2 wq2 wmf3',
+     'wmf2 wsf2'],
     # row 5
     ['pd modeqb a1b',
      'offb wmb4 wq3',
      'modeq a1',
-     'off wsf2 wm4',
-     'modeqb wq4 a1b',
+     'off wsf2 wm4 wsf3',
+     'modeqb wq4 a1b ws3',
      'busy ws4 wmf4',
      'wsf4'],
 ]
