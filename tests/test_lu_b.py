@@ -1,4 +1,4 @@
-"""Known answers for our own LU.b measurement on layouts drawn at run time, and the drawn ota."""
+"""Known answers for our own LU.b measurement on layouts drawn at run time, and the drawn cells."""
 
 import math
 import os
@@ -12,7 +12,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, 'layout', 'lu_b.py')
 GDS = os.path.join(ROOT, 'build', 'gds')
-DRAWN = ['ota', 'sc_network', 'bias_dist']
+DRAWN = ['ota', 'sc_network', 'bias_dist', 'nonoverlap']
 
 sys.path.insert(0, os.path.join(ROOT, 'layout'))
 import lu_b  # noqa: E402
