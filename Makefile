@@ -19,9 +19,7 @@ export PDK_ROOT PDK
 
 all: netlist layout
 
-BENCH_CELLS := bias_dist tgate nonoverlap
-
-netlist: $(NETLISTS) $(BENCH_CELLS:%=build/bench/%.spice)
+netlist: $(NETLISTS) build/bench/bias_dist.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -41,8 +39,8 @@ build/netlist/ota.spice: $(OTA_LEAVES:%=build/netlist/%.spice) spice/ota.spice
 build/netlist/sc_network.spice: build/netlist/tgate.spice spice/sc_network.spice
 	$(RESTORE) $^ > $@
 
-# cells with their .subckt lines back, for the model's own decks and for the
-# benches of signoff/ota.toml, where bias_dist is not a cell
+# bias_dist with its .subckt lines back, for the benches of signoff/ota.toml,
+# where it is not a cell
 build/bench/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	$(RESTORE) $< > $@

@@ -20,7 +20,6 @@ import numpy as np  # noqa: E402
 from model import extract, noise, settling  # noqa: E402
 
 FIGURE = re.compile(r'^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$')
-BENCH_CELLS = ['bias_dist', 'tgate', 'nonoverlap']
 OSDI = ['psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi', 'mosvar.osdi']
 MODES = {'fast': 1, 'lp': 0}
 STEP_IN = 2.4          # vin - vref in the settle benches
@@ -49,7 +48,6 @@ def miller_subckt(name, sizes):
 
 def setup_text(fast, header, netlist, banks):
     lines = [f'.include {header}', f'.include {netlist}']
-    lines += [f'.include {ROOT}/build/bench/{cell}.spice' for cell in BENCH_CELLS]
     lines.append(f'.param fast={fast}')
     lines.append(miller_subckt('miller_fast', banks[0]))
     lines.append(miller_subckt('miller_lp', banks[1]))
