@@ -278,8 +278,8 @@ extracted ota unless another source is named.
        first p1 edge after ``pd`` falls, before vbn is up.
      - serious
      - The reset latch ignores ``rst`` for a count of p1 edges after ``pd`` falls: 4 in fast
-       mode and 2 in low power (``FAST_COUNT`` and ``LOW_POWER_COUNT`` in
-       ``xschem/nonoverlap_gen.py``). With the fast count at 2 the first transfers read 50 %
+       mode and 2 in low power (the busy multiplexer of ``nonoverlap`` taps stage 4 or stage 2
+       of the wake count). With the fast count at 2 the first transfers read 50 %
        at ss_cold, at 3 they read 0.027 % at ss_cold and 0.10 % at ff_hot, so 4 keeps one
        edge of margin. The low-power count gives at least 16 us.
      - wake_fast and wake_lp benches (rows wake_err_fast, wake_err_lp) with ``rst`` low
