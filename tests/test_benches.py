@@ -437,5 +437,61 @@ class NoiseTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vn_10k_nv"], expected, delta=0.01 * expected)
 
 
+class PhaseGapTest(unittest.TestCase):
+    # delays in ns of each line from the clock edge that moves it
+    fall = dict(p1e=1.0, p1eb=1.2, p1b=3.0, p1=3.5, p2eb=4.5, p2e=4.8, p2b=6.0, p2=6.3)
+    rise = dict(p2e=1.0, p2eb=1.3, p2b=2.2, p2=2.5, p1eb=4.5, p1e=4.7, p1b=6.0, p1=6.5)
+
+    def figures(self, **changes):
+        """changes: EDGE_LINE_MODE=delay, e.g. fall_p2eb_lp=4.0."""
+        values = {"vdd": 3.3}
+        for edge, delays in (("fall", self.fall), ("rise", self.rise)):
+            for line, delay in delays.items():
+                for mode in ("fast", "lp"):
+                    values[f"{edge}_{line}_{mode}"] = delay
+        values.update(changes)
+        params = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+        return run("phase_gap", case("phase_gap_edges.cir"), params)
+
+    def test_gaps_leads_and_window(self):
+        figures = self.figures()
+        for mode in ("fast", "lp"):
+            self.assertAlmostEqual(figures[f"gap12_{mode}_ns"], 1.0, delta=0.01)
+            self.assertAlmostEqual(figures[f"gap21_{mode}_ns"], 2.0, delta=0.01)
+            self.assertAlmostEqual(figures[f"lead_p1_off_{mode}_ns"], 2.5, delta=0.01)
+            self.assertAlmostEqual(figures[f"lead_p1_on_{mode}_ns"], 1.8, delta=0.01)
+            self.assertAlmostEqual(figures[f"lead_p2_on_{mode}_ns"], 1.5, delta=0.01)
+            self.assertAlmostEqual(figures[f"lead_p2_off_{mode}_ns"], 1.5, delta=0.01)
+        self.assertAlmostEqual(figures["window_fast_ns"], 494.7, delta=0.01)
+        self.assertAlmostEqual(figures["window_lp_ns"], 3994.7, delta=0.01)
+        self.assertAlmostEqual(figures["gap_ns"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["lead_ns"], 1.5, delta=0.01)
+
+    def test_least_gap_in_either_mode_and_direction(self):
+        figures = self.figures(fall_p2eb_lp=4.0)
+        self.assertAlmostEqual(figures["gap12_lp_ns"], 0.5, delta=0.01)
+        self.assertAlmostEqual(figures["gap_ns"], 0.5, delta=0.01)
+        figures = self.figures(rise_p1eb_fast=2.8)
+        self.assertAlmostEqual(figures["gap21_fast_ns"], 0.3, delta=0.01)
+        self.assertAlmostEqual(figures["gap12_lp_ns"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["gap_ns"], 0.3, delta=0.01)
+
+    def test_complements_count_and_overlap_is_negative(self):
+        figures = self.figures(fall_p1b_fast=4.2)
+        self.assertAlmostEqual(figures["gap_ns"], 0.3, delta=0.01)
+        figures = self.figures(fall_p2eb_fast=3.0)
+        self.assertAlmostEqual(figures["gap_ns"], -0.5, delta=0.01)
+
+    def test_lagging_early_phase_is_negative(self):
+        figures = self.figures(rise_p1e_lp=7.0)
+        self.assertAlmostEqual(figures["lead_p1_on_lp_ns"], -0.5, delta=0.01)
+        self.assertAlmostEqual(figures["lead_ns"], -0.5, delta=0.01)
+        self.assertAlmostEqual(figures["lead_p1_on_fast_ns"], 1.8, delta=0.01)
+
+    def test_missing_edge_is_refused(self):
+        with self.assertRaises(BenchRefused):
+            self.figures(fall_p2_lp=5000)
+
+
 if __name__ == "__main__":
     unittest.main()
