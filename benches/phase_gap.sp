@@ -3,8 +3,8 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* three fast cycles with mode high, then the clock slows to 125 kHz and mode falls
-* while it is low; switching between the two sources at 4.5 us leaves no glitch
+* four fast cycles with mode high, then mode falls and the clock slows to 125 kHz. The
+* two sources are switched at 4.5 us, where both are low, so the clock has no glitch.
 Vfast fast 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
 Vslow slow 0 PULSE(0 {vdd} 6u 2n 2n 3.998u 8u)
 Bclk clk_src 0 V = time < 4.5u ? v(fast) : v(slow)
@@ -116,7 +116,7 @@ foreach fast 1 0
   let gaps[$first] = gap12
   let gaps[$first + 2] = gap21
 
-  * the top-plate phases lead on both edges; positive when p1e or p2e moves first
+  * a lead is positive when p1e or p2e moves first
   let lead_p1_on = (p1_on - p1e_on) * 1e9
   let lead_p1_off = (p1_off - p1e_off) * 1e9
   let lead_p2_on = (p2_on - p2e_on) * 1e9
