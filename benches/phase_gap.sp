@@ -55,10 +55,13 @@ tran 0.1n 14.3u 0 0.5n
 
 meas tran vsup find v(vdd) at=1u
 let half = vsup / 2
+let low = vsup / 10
+let high = vsup * 9 / 10
 let off = vector(4)
 let on = vector(4)
 let gaps = vector(4)
 let leads = vector(8)
+let edge_ns = 0
 
 * clk falls at 2 us and 10 us, and rises at 2.5 us and 14 us
 foreach fast 1 0
@@ -130,6 +133,42 @@ foreach fast 1 0
   let leads[$first + 4] = lead_p2_on
   let leads[$first + 6] = lead_p2_off
 
+  * slowest 10-90 % edge of the eight lines
+  let slowest = 0
+  foreach line p1 p1e p2b p2eb
+    meas tran t_high when v($line)=$&high fall=1 td=$fall
+    meas tran t_low when v($line)=$&low fall=1 td=$fall
+    let width = t_low - t_high
+    if width > slowest
+      let slowest = width
+    end
+    meas tran t_low when v($line)=$&low rise=1 td=$rise
+    meas tran t_high when v($line)=$&high rise=1 td=$rise
+    let width = t_high - t_low
+    if width > slowest
+      let slowest = width
+    end
+  end
+  foreach line p1b p1eb p2 p2e
+    meas tran t_low when v($line)=$&low rise=1 td=$fall
+    meas tran t_high when v($line)=$&high rise=1 td=$fall
+    let width = t_high - t_low
+    if width > slowest
+      let slowest = width
+    end
+    meas tran t_high when v($line)=$&high fall=1 td=$rise
+    meas tran t_low when v($line)=$&low fall=1 td=$rise
+    let width = t_low - t_high
+    if width > slowest
+      let slowest = width
+    end
+  end
+  let edge = slowest * 1e9
+  echo "edge_{$tag}_ns = $&edge"
+  if edge > edge_ns
+    let edge_ns = edge
+  end
+
   * charge transfer needs S3 and S4 both closed
   let window = (p2e_off - p2_on) * 1e9
   echo "window_{$tag}_ns = $&window"
@@ -139,5 +178,6 @@ let gap_ns = vecmin(gaps)
 let lead_ns = vecmin(leads)
 echo "gap_ns = $&gap_ns"
 echo "lead_ns = $&lead_ns"
+echo "edge_ns = $&edge_ns"
 .endc
 .end

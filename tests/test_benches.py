@@ -443,8 +443,9 @@ class PhaseGapTest(unittest.TestCase):
     rise = dict(p2e=1.0, p2eb=1.3, p2b=2.2, p2=2.5, p1eb=4.5, p1e=4.7, p1b=6.0, p1=6.5)
 
     def figures(self, **changes):
-        """changes: EDGE_LINE_MODE=delay, e.g. fall_p2eb_lp=4.0."""
+        """changes: EDGE_LINE_MODE=delay, e.g. fall_p2eb_lp=4.0, or ramp_LINE=ramp."""
         values = {"vdd": 3.3}
+        values.update({f"ramp_{line}": 0.2 for line in self.fall})
         for edge, delays in (("fall", self.fall), ("rise", self.rise)):
             for line, delay in delays.items():
                 for mode in ("fast", "lp"):
@@ -466,6 +467,15 @@ class PhaseGapTest(unittest.TestCase):
         self.assertAlmostEqual(figures["window_lp_ns"], 3994.7, delta=0.01)
         self.assertAlmostEqual(figures["gap_ns"], 1.0, delta=0.01)
         self.assertAlmostEqual(figures["lead_ns"], 1.5, delta=0.01)
+        self.assertAlmostEqual(figures["edge_ns"], 0.16, delta=0.01)
+
+    def test_slowest_edge(self):
+        """10-90 % of a linear ramp is 0.8 of it, on the larger of two slow lines either way."""
+        for ramps in (dict(ramp_p1e=1.5, ramp_p2=1.0), dict(ramp_p1e=1.0, ramp_p2=1.5),
+                      dict(ramp_p2b=1.5, ramp_p1eb=0.5)):
+            figures = self.figures(**ramps)
+            for name in ("edge_fast_ns", "edge_lp_ns", "edge_ns"):
+                self.assertAlmostEqual(figures[name], 1.2, delta=0.01, msg=f"{ramps} {name}")
 
     def test_least_gap_in_either_mode_and_direction(self):
         figures = self.figures(fall_p2eb_lp=4.0)
