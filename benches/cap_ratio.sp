@@ -1,4 +1,4 @@
-* cap_ratio: Cs over Cint of the extracted array, from the charge that vref moves onto vg
+* cap_ratio: Cs over Cint of the extracted array, from the charge that vref moves onto vg in one cycle
 
 * supply, and the switches set for the transfer phase (S3, S4 closed)
 Vdd vdd 0 {vdd}
@@ -28,9 +28,27 @@ Rdc out vg 1g
 
 .control
 set num_threads=1
+op
+let supply = v(vdd)
+set top = "$&supply"
+
+* transfer: S3 and S4 closed
 ac lin 1 100k 100k
-let ratio = real(-v(out) / v(vref))
+let transfer = real(-v(out) / v(vref))
+set transfer = "$&transfer"
+
+* sample: S3 closed, S4 open and S2 holding the top plate. What still reaches vg couples from
+* the bottom plate past Cs; it returns in the next phase, so it is not part of the cycle's gain.
+alter vp2e = 0
+alter vp2eb = $top
+alter vp1e = $top
+alter vp1eb = 0
+ac lin 1 100k 100k
+let coupled = real(-v(out) / v(vref))
+
+let ratio = $transfer - coupled
 let err = 100 * (ratio / 0.5 - 1)
+echo "coupled = $&coupled"
 echo "ratio = $&ratio"
 echo "err_pct = $&err"
 .endc

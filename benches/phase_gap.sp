@@ -51,7 +51,7 @@ Cw_srb srb 0 20f
 .control
 set num_threads=1
 save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)
-tran 0.1n 14.3u 0 0.5n
+tran 0.5n 14.3u 0 2n
 
 meas tran vsup find v(vdd) at=1u
 let half = vsup / 2

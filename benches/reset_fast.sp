@@ -46,7 +46,7 @@ Cload_low out_low 0 2p
 .control
 set num_threads=1
 save v(vdd) v(out_high) v(xhigh.vg) v(out_low) v(xlow.vg)
-tran 1n 3.5u 0 1n
+tran 2n 3.5u 0 2n
 
 * start levels
 meas tran vsup find v(vdd) at=1.99u

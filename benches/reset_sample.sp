@@ -33,7 +33,7 @@ Cload out 0 2p
 .control
 set num_threads=1
 save v(vdd) v(out) v(xdut.vg)
-tran 1n 3.5u 0 1n
+tran 2n 3.5u 0 2n
 
 * start level
 meas tran vsup find v(vdd) at=1.99u

@@ -447,14 +447,67 @@ integrated over one closed-loop pole to ten times its bandwidth.
      - 254.9 uV (510 uV)
      - 248.2 uV (496 uV)
 
+Gain accuracy
+-------------
+
+The gain of one transfer is Cs/Cint, set by one MIM unit against two. The three units stand in one
+row between two dummy units (dummy, Cint, Cs, Cint, dummy), so the ratio is common-centroid along
+the row. The kit models the mismatch of cap_cmim (1 % over the square root of the area in um2, so
+0.039 % for one 25.76 um unit). The cap_ratio bench drives ``vref`` of the extracted switch array
+in charge transfer, with an ideal op amp holding ``vg``, and compares the charge that lands on
+Cint with (Cs/Cint)(vin - vref) for a ratio of 0.5. A second run with S4 open takes out the
+coupling from the bottom plate to ``vg``, whose charge returns in the next sampling phase. That is
+the integrator's gain without the op amp's finite-gain term, which is systematic and part of the
+integrate bench's step error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (cap_ratio.err_pct)
+     - limit
+     - value
+   * - systematic gain error, extracted array, tt / ss_hot / ff_cold
+     - within 0.1 %
+     - -0.010 % / -0.009 % / -0.011 %
+   * - sigma over 30 fixed-seed mismatch samples, tt
+     - at most 0.1 %
+     - 0.044 %
+
+These figures come from ``signoff run signoff/sc_network.toml`` (configuration sc_network).
+
 Area
 ----
 
-The drawn op amp covers 33,309 um2 (``ota.area_um2`` of ``signoff run signoff/ota.toml``). The rest
-is not drawn yet, so it is an estimate. Cs and Cint take about 2,300 um2 (three 25.76 um cap_cmim
-units with 1 um around each). ``bias_dist`` takes about 4,000 um2, three times the sum of W (L + 1 um)
-over its devices. The 43 switch units (86 small transistors) and ``nonoverlap`` (62) are counted at
-about 13 and 15 um2 a transistor with taps, some 1,100 and 900 um2. With wiring we expect the whole
-integrator at about 45,000 um2.
+Every block is drawn, and each one's area is the ``area_um2`` figure of its own configuration
+(``signoff run signoff/CELL.toml``). The macro that joins them is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - budget (um2)
+   * - ota
+     - 33,309
+     - 15,000
+   * - sc_network
+     - 5,886
+     - 6,000
+   * - bias_dist
+     - 4,854
+     - 2,500
+   * - nonoverlap
+     - 941
+     - 1,500
+
+The ota keeps its first drawing until it is compacted. bias_dist is about twice its budget, because
+its 6 um and 20 um mirror devices with their row-end dummies and the gate buses of the long PMOS
+and vbnc rows need that room at this density. That figure stays open in ``signoff/pending``.
 
 .. image:: ota_layout.png
+
+.. image:: sc_network_layout.png
+
+.. image:: bias_dist_layout.png
+
+.. image:: nonoverlap_layout.png

@@ -542,3 +542,33 @@ pSD of the substrate tap too close to the NMOS gates
 With the NMOS activ 0.5 um above the tap line, the pSD of the ptap ended
 0.32 um from every NMOS gate, against 0.40 um for pSD.j1 inside
 ThickGateOx (92 places). The NMOS activ now starts 0.6 um above the tap line.
+
+Cs over Cint low on the first drawing of sc_network
+---------------------------------------------------
+
+The first drawing of the capacitor row and the switch array gave Cs/Cint 0.1 % low at ff_cold
+(cap_ratio, -0.106 %), and on the integrator the steady steps read 0.1 % low as well, which took
+mode_step to 0.123 % at tt. Extracting the row and the array apart with Magic showed that each
+MIM unit carries about 1.9 fF of its own from the top plate's metal to the bottom plate, which
+does not move the ratio, while another 2 fF sat across Cint. Most of it (1.6 fF in the array
+alone) came from Sr, whose out and vg stripes ran side by side down to their two Metal2 tracks
+below the active, and about 0.2 fF from out's Metal3 line in the channel beside vg's line. vg now
+runs on TopMetal1 over the array, out on Metal4 below it, and Sr takes out on a track above its
+active, so its stripes meet vg's only over the channel.
+
+The bench first drove ``vref`` with S3 and S4 closed, which counts the coupling from the bottom
+plate to vg as part of Cs. That charge returns in the next sampling phase, so the integrator does
+not see it, and the bench now subtracts a second run with S4 open. On that measure the ratio was
+still 0.05 % low, from the fringe that Sr keeps across Cint. A device held off across Cs (Sr's
+twin) adds the same kind of fringe on Cs's side. Two tgate units read 0.1 % high and one unit
+0.06 % high, so the twin is one PMOS finger, and the ratio reads -0.01 %. With the twin as a
+tgate unit, mode_step read 0.121 % at ss_hot, because the hot corners' step errors are positive.
+
+The extraction also showed p2e coupling to vg 0.15 fF more than p2eb, from the PMOS dummies' wide
+fingers. Evening the two with a Metal3 spur of p2eb over vg's track took hold_step at ff_hot from
+0.052 % to 0.070 %, so the residue of S4's opening there had the other sign. The spur now carries
+p2e instead (p2e 1.25 fF, p2eb 0.99 fF), and hold_step reads 0.038 % at ff_hot. The coupling from
+the bottom plate to vg (0.5 fF at first), which moves out while S1 samples, came down to 0.26 fF
+with vg's line starting clear of S1 and S3 and 3.6 um between the bottom plates of Cs and Cint.
+These figures are from the integrate bench at five corners (``signoff sim``, configuration
+sc_integrator) and from cap_ratio (configuration sc_network).

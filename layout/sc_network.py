@@ -83,15 +83,17 @@ def pin(layer, net, x, y):
 
 UNIT = 25.76
 PLATE = 0.6            # bottom plate (Metal5) beyond the MIM
-PITCH = UNIT + 2 * PLATE + 1.2
 Y_CAP = 13.2
 ROW = [('dummy', 'vss', 'vss'), ('cint', 'vg', 'out'), ('cs', 'top', 'bot'), ('cint', 'vg', 'out'),
        ('dummy', 'vss', 'vss')]
-CAP_X = [PLATE + k * PITCH for k in range(len(ROW))]
+# bottom plate to bottom plate: Cs stands further from the Cint units, whose top plates on vg
+# would otherwise pick up its bottom plate's swing
+GAPS = [1.2, 3.6, 3.6, 1.2]
+CAP_X = [PLATE + k * (UNIT + 2 * PLATE) + sum(GAPS[:k]) for k in range(len(ROW))]
 WIDTH = CAP_X[-1] + UNIT + PLATE
 
 Y_ISLAND = Y_CAP - 2.4   # topvia1 and via4 on the islands and tabs below each unit
-Y_TURN = Y_CAP - 4.7     # Metal3 to Metal4 for top and bot, and bot's jog to Cs
+Y_TURN = Y_CAP - 3.6     # Metal3 to Metal4 for top and bot, and bot's jog to Cs
 
 # vg joins both Cint units, Sr, S4 and xcomp on TopMetal1 over the switch array, far above
 # every other net
@@ -123,9 +125,10 @@ for xs in X_DUMMY:
     box('tm1', xs - 0.82, Y_ISLAND - 1.0, xs + 0.82, Y_CAP + 2.0)
     pad('topvia1', xs, Y_ISLAND, 0.21)
 
-X_CINT = [(CAP_X[1] + 6.0, CAP_X[1] + 13.24), (CAP_X[3] + 6.0, CAP_X[3] + 13.0)]
-X_CS_BOT = CAP_X[2] + 4.0
-X_CS_TOP = CAP_X[2] + UNIT - 6.0
+# Cint1's top plate joins vg at its right edge, so that vg's line starts clear of S1 and S3
+X_CINT = [(CAP_X[1] + UNIT - 1.5, CAP_X[1] + 13.24), (CAP_X[3] + 6.0, CAP_X[3] + 9.3)]
+X_CS_BOT = CAP_X[2] + 2.0
+X_CS_TOP = CAP_X[2] + 12.7
 for x_vg, x_out in X_CINT:
     box('tm1', x_vg - 0.82, Y_VG, x_vg + 0.82, Y_CAP + 2.0)
     bottom_plate_tab(x_out)
@@ -151,61 +154,76 @@ Y_NTAP = 7.4
 SWITCHES = {
     'S1': (12, ('vin', 'bot'), 'p1', 'p1b'),
     'S3': (12, ('vref', 'bot'), 'p2', 'p2b'),
+    'ST': (1, ('bot', 'top'), None, 'vdd'),   # Sr's twin across Cs, a PMOS held off
     'S2': (4, ('vcm', 'top'), 'p1e', 'p1eb'),
     'S4': (12, ('top', 'vg'), 'p2e', 'p2eb'),
     'S4D': (7, ('vg', 'vg'), 'p2eb', 'p2e'),   # S4's dummies, source and drain on vg
     'SR': (3, ('vg', 'out'), 'sr', 'srb'),
 }
+
 # Sr takes out above its active, so that its out stripes run beside vg's only over the
 # channel: below it they added about 0.8 fF across Cint
 NET_TRACK = {'vin': 'A', 'vref': 'A', 'vcm': 'A', 'vg': 'A', 'bot': 'B', 'top': 'B', 'out': 'C'}
-PAIRS = [('S1', 'S3'), ('S2', 'S4'), ('S4D', 'SR')]
+TWIN_TRACK = {'top': 'A'}
+
+# left to right; a PMOS next to an NMOS crosses an NWell edge
+ORDER = [('S1', 'n'), ('S1', 'p'), ('S3', 'p'), ('S3', 'n'), ('ST', 'p'),
+         ('S2', 'n'), ('S2', 'p'), ('S4', 'p'), ('S4', 'n'),
+         ('S4D', 'n'), ('S4D', 'p'), ('SR', 'p'), ('SR', 'n')]
+SPUR = 4.0
+PAIR_STARTS = {('S2', 'n'), ('S4D', 'n')}
 
 N_TO_WELL = 1.8        # NMOS active to the PMOS active across the NWell edge
 GAP = 0.8              # active to active in one well
 PAIR_GAP = 1.2
 
-spans = {net: [] for net in NET_TRACK}
+
+def track_of(name, net):
+    return TWIN_TRACK.get(net, NET_TRACK[net]) if name == 'ST' else NET_TRACK[net]
+
+
+spans = {}
 devices = {}
 wells = []
 x = 2.5
-for left, right in PAIRS:
-    well_left = None
-    for name, kind in ((left, 'n'), (left, 'p'), (right, 'p'), (right, 'n')):
-        fingers, nets, gate_n, gate_p = SWITCHES[name]
-        w = 0.3 if kind == 'n' else 1.0
-        cell = pcell('nmosHV' if kind == 'n' else 'pmosHV', w=f'{w * fingers:g}u',
-                     l='0.45u' if kind == 'n' else '0.4u', ng=fingers)
-        if kind == 'p' and well_left is None:
-            x += N_TO_WELL - GAP
-            well_left = x
-        elif kind == 'n' and well_left is not None and name == right:
-            x += N_TO_WELL - GAP
-        trans = place(cell, x, Y_ACT)
-        stripes = sorted(shapes_of(cell, 'm1', trans), key=lambda b: b.left)
-        stripes = [s for s in stripes if s.height() >= w - 0.01]
-        fingers_x = sorted(b.center().x for b in shapes_of(cell, 'poly', trans) if b.height() > w)
-        for k, stripe in enumerate(stripes):
-            net = nets[k % 2]
-            ty = TRACK[NET_TRACK[net]]
-            box('m1', stripe.left, min(ty - 0.2, stripe.bottom), stripe.right, max(ty + 0.2, stripe.top))
-            via('via1', stripe.center().x, ty)
-            spans[net].append(stripe.center().x)
-        gate_y = Y_ACT + w + 0.6
-        if any(NET_TRACK[net] == 'C' for net in nets):
-            gate_y = TRACK['C'] + 0.65
-        for xc in fingers_x:
-            half = 0.225 if kind == 'n' else 0.2
-            box('poly', xc - half, Y_ACT + w, xc + half, gate_y + 0.15)
-            pad('cont', xc, gate_y, 0.08)
-        box('m1', fingers_x[0] - 0.15, gate_y - 0.13, fingers_x[-1] + 0.15, gate_y + 0.13)
-        right_edge = max(b.right for b in shapes_of(cell, 'activ', trans))
-        devices[(name, kind)] = (x, right_edge, fingers_x[0], gate_y, gate_n if kind == 'n' else gate_p)
-        x = right_edge + GAP
-        if kind == 'p' and name == right:
-            wells.append((well_left, right_edge))
-    x += PAIR_GAP - GAP
-X_ARRAY_END = x
+previous = None
+for name, kind in ORDER:
+    fingers, nets, gate_n, gate_p = SWITCHES[name]
+    w = 0.3 if kind == 'n' else 1.0
+    cell = pcell('nmosHV' if kind == 'n' else 'pmosHV', w=f'{w * fingers:g}u',
+                 l='0.45u' if kind == 'n' else '0.4u', ng=fingers)
+    if previous is not None:
+        x += N_TO_WELL if kind != previous else GAP
+        if (name, kind) in PAIR_STARTS:
+            x += PAIR_GAP - GAP
+    if kind == 'p' and previous != 'p':
+        wells.append([x, None])
+    trans = place(cell, x, Y_ACT)
+    stripes = sorted(shapes_of(cell, 'm1', trans), key=lambda b: b.left)
+    stripes = [s for s in stripes if s.height() >= w - 0.01]
+    fingers_x = sorted(b.center().x for b in shapes_of(cell, 'poly', trans) if b.height() > w)
+    for k, stripe in enumerate(stripes):
+        net = nets[k % 2]
+        track = track_of(name, net)
+        ty = TRACK[track]
+        box('m1', stripe.left, min(ty - 0.2, stripe.bottom), stripe.right, max(ty + 0.2, stripe.top))
+        via('via1', stripe.center().x, ty)
+        spans.setdefault((net, track), []).append(stripe.center().x)
+    gate_y = Y_ACT + w + 0.6
+    if any(NET_TRACK[net] == 'C' for net in nets):
+        gate_y = TRACK['C'] + 0.65
+    for xc in fingers_x:
+        half = 0.225 if kind == 'n' else 0.2
+        box('poly', xc - half, Y_ACT + w, xc + half, gate_y + 0.15)
+        pad('cont', xc, gate_y, 0.08)
+    box('m1', fingers_x[0] - 0.15, gate_y - 0.13, fingers_x[-1] + 0.15, gate_y + 0.13)
+    right_edge = max(b.right for b in shapes_of(cell, 'activ', trans))
+    devices[(name, kind)] = (x, right_edge, fingers_x[0], gate_y, gate_n if kind == 'n' else gate_p)
+    if kind == 'p':
+        wells[-1][1] = right_edge
+    x = right_edge
+    previous = kind
+X_ARRAY_END = x + PAIR_GAP
 
 # thick gate oxide over the band, NWell and ntap per pair, ptap along the bottom
 first_x = devices[('S1', 'n')][0]
@@ -224,6 +242,7 @@ COLUMNS = [
     ('S3', 'p', 0.0, 'p2b', 'gate', 'down'),
     ('S3', 'n', 0.0, 'p2', 'gate', 'down'), ('S3', 'n', 0.8, 'vref', 'A', 'down'),
     ('S3', 'n', 8.0, 'bot', 'B', 'up'),
+    ('ST', 'p', 0.4, 'top', 'A', 'twin'),
     ('S2', 'n', 0.0, 'p1e', 'gate', 'down'), ('S2', 'n', 0.8, 'vcm', 'A', 'down'),
     ('S2', 'p', 0.0, 'p1eb', 'gate', 'down'),
     ('S4', 'p', 0.0, 'p2eb', 'gate', 'down'),
@@ -246,7 +265,7 @@ for name, kind, offset, net, origin, way in COLUMNS:
     else:
         y0 = TRACK[origin]
         via('via2', xc, y0)
-        spans[net].append(xc)
+        spans[(net, origin)].append(xc)
     if way == 'low':
         column('m3', xc, Y_OUT, y0)
     if way == 'down':
@@ -255,12 +274,13 @@ for name, kind, offset, net, origin, way in COLUMNS:
             via('via2', xc, Y_JOIN[net])
     column_x.setdefault(net, []).append(xc)
 
-# Metal2 tracks, as tall as the via pads so that no notch forms between them
-for net, xs in spans.items():
-    ty = TRACK[NET_TRACK[net]]
+# Metal2 tracks, as tall as the via pads so that no notch forms between them; Sr's twin has
+# a piece of top of its own on track A
+for (net, track), xs in spans.items():
+    ty = TRACK[track]
     box('m2', min(xs) - 0.2, ty - 0.2, max(xs) + 0.2, ty + 0.2)
 for track in TRACK:
-    pieces = sorted((min(spans[n]), max(spans[n]), n) for n in spans if NET_TRACK[n] == track)
+    pieces = sorted((min(xs), max(xs), key[0]) for key, xs in spans.items() if key[1] == track)
     for (_, end, a), (start, _, b) in zip(pieces, pieces[1:]):
         if start - end < 0.7:
             raise RuntimeError(f'tracks of {a} and {b} meet')
@@ -269,7 +289,21 @@ for net, y in Y_JOIN.items():
     xs = column_x[net]
     box('m2', min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
 
+# A Metal3 spur of p2e over vg's track along the NMOS dummies adds about 0.1 fF from p2e to
+# vg, which trims the charge that S4's opening leaves on Cint (hold_step at ff_hot)
+x_spur = column_x['p2e'][1]
+box('m3', x_spur - SPUR, TRACK['A'] - 0.15, x_spur + 0.15, TRACK['A'] + 0.15)
+
 # nets up to the capacitor row
+# Sr's twin: its PMOS gate rises on Metal1 to the vdd rail, and its piece of top joins the
+# top plate's column on a Metal3 line low in the array, far from bot's jog
+_, _, gate_x, gate_y, _ = devices[('ST', 'p')]
+box('m1', gate_x - 0.13, gate_y, gate_x + 0.13, Y_NTAP + 0.5)
+x_twin = column_x['top'][0]
+Y_TWIN = Y_NTAP - 0.4
+column('m3', x_twin, TRACK['A'], Y_TWIN)
+box('m3', x_twin - 0.15, Y_TWIN - 0.15, X_CS_TOP + 0.15, Y_TWIN + 0.15)
+
 x_bot = column_x['bot'][0]
 column('m3', x_bot, TRACK['B'], Y_TURN)
 box('m3', x_bot - 0.15, Y_TURN - 0.15, X_CS_BOT + 0.15, Y_TURN + 0.15)

@@ -67,6 +67,11 @@ xsr_1 vg out sr srb vdd vss tgate
 xsr_2 vg out sr srb vdd vss tgate
 xsr_3 vg out sr srb vdd vss tgate
 
+* Sr's twin across Cs, one PMOS finger held off. The source-drain fringe of Sr across Cint
+* left Cs/Cint 0.05 % low on the extraction, and the twin's own fringe across Cs restores it
+* to -0.01 %.
+xst top vdd bot vdd sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+
 * Cs one unit, Cint two units, top plates (PLUS) towards vg
 xcs top bot cap_cmim w=25.76u l=25.76u
 xcint_1 vg out cap_cmim w=25.76u l=25.76u

@@ -166,10 +166,11 @@ A narrowed run such as `make mismatch SAMPLES=3 CORNERS=tt` still writes its rec
 committed one, so check the committed file out again afterwards.
 
 `make` netlists the six leaf cells from `xschem/` into `build/netlist/`, joins the three op amp
-leaves and `spice/ota.spice` into `build/netlist/ota.spice` (the schematic that LVS reads), and draws
-the ota into `build/gds/ota.gds`. The leaf schematics are written by `xschem/op_amp.py` and
-`xschem/nonoverlap_gen.py` from their device tables, and `tgate` is drawn by hand. The levels above
-them (`spice/`) are hand-written. `make picture` renders `doc/ota_layout.png` from the GDS.
+leaves and `spice/ota.spice` into `build/netlist/ota.spice` and tgate with `spice/sc_network.spice`
+into `build/netlist/sc_network.spice` (the schematics that LVS reads), and draws the four cells into
+`build/gds/`. bias_dist, nonoverlap and tgate are drawn by hand in xschem. The op amp's three leaves
+are still written by `xschem/op_amp.py` from its device tables. The levels above the leaves
+(`spice/`) are hand-written. `make picture` renders `doc/CELL_layout.png` from each GDS.
 
 ## Layout
 
@@ -203,10 +204,50 @@ row far below. The script stops if two trunks in one column come within 2 um.
 
 The kit's LU.b check flags an N+ transistor only where it touches no 20 um zone around a tie, so
 `layout/lu_b.py` measures the rule as written: the largest distance from any point of N+ Activ in
-PWell to the nearest pSD-PWell tie, with the kit deck's derivations of both. The drawn ota reads
-10.9 um against 20 um, and `make test` fails on a violation. The wide-line spacing rules (M1.e, M1.f,
+PWell to the nearest pSD-PWell tie, with the kit deck's derivations of both. Against 20 um the ota
+reads 10.9 um, sc_network 2.1 um, bias_dist 5.8 um and nonoverlap 1.1 um, and `make test` fails on a
+violation in any drawn cell. The wide-line spacing rules (M1.e, M1.f,
 Mn.e, Mn.f, TM2.bR) run in the kit's deck as written, so the project has no check of its own for
 them. That stands under its own key, wide_line_rules, in `signoff/pending`.
+
+### The other cells
+
+![drawn sc_network](doc/sc_network_layout.png)
+
+`layout/sc_network.py` places Cs and the two Cint units in one row of 25.76 um cap_cmim units with
+a dummy at each end (dummy, Cint, Cs, Cint, dummy), so the ratio is common-centroid along the row.
+Both plates of each dummy go to vss. The switches stand under the row as one array of
+multi-finger devices, each switch an NMOS and a PMOS side by side, in pairs that share an NWell:
+S1 and S3 under the left Cint, S2 and S4 under Cs, S4's dummies and Sr under the right Cint. Source
+and drain stripes go to Metal2 tracks below the active, gates to Metal1 buses above it, and Metal3
+columns take the phase lines down to pins on the lower edge. vg runs on TopMetal1 over the array
+from both Cint top plates to S4, Sr and xcomp, and out runs on Metal4 below the array, so the two
+never run side by side. Sr takes out on a track above its active for the same reason. One PMOS
+finger held off across Cs (Sr's twin, between S3 and S2) puts the same kind of source-drain fringe
+on Cs's side that Sr puts across Cint, and a short Metal3 spur of p2e over vg's track trims the
+clock feedthrough of S4's opening (`doc/failures.rst`). The cap_ratio bench reads the cycle's Cs/Cint
+of the extraction 0.011 % below 0.5 at worst (ff_cold).
+
+![drawn bias_dist](doc/bias_dist_layout.png)
+
+`layout/bias_dist.py` interdigitates each mirror's diode with its outputs. The vbn mirror (M1, M2,
+M3 at 1:5:30, with M5, M7, M16 and M29) is six rows of 4/6 units, in three pairs that face one band
+of gate buses and share their taps, with the small outputs in the middle pair. The vbp mirror (M6,
+M9, M11) and the vbpx copy (M30) share one row, and every mirror row ends in dummies.
+
+![drawn nonoverlap](doc/nonoverlap_layout.png)
+
+`layout/nonoverlap.py` draws six rows of 3.3 V gates, PMOS over NMOS, with neighbouring rows
+mirrored so that they share a tap line, a supply rail and the NWell. Each kind of gate is one small
+function, and the nets run on Metal2 tracks and Metal3 columns that two tables in the script list
+row by row. The script stops on overlapping tracks, colliding columns or a net drawn in two pieces.
+clk, mode, rst and pd leave on the left, and the phase lines on the right.
+
+Each of the three has its own configuration of kind analog (`signoff/sc_network.toml`,
+`signoff/bias_dist.toml`, `signoff/nonoverlap.toml`) with DRC, LVS, extraction, its area against
+the plan's budget and one row on the block alone: Cs/Cint from an AC run of the extracted array and
+its sigma over 30 mismatch samples, each bias current against its multiple of the 5 uA reference
+in each mode, and the least non-overlap gap at every corner.
 
 ## Mode changes
 
@@ -309,7 +350,7 @@ circuits in `tests/test_model_bench.py`.
 ## Logic
 
 The IP has no synthesised logic. The non-overlap generator, the mode and reset latches and the wake
-count are transistor cells (`xschem/nonoverlap_gen.py` writes `nonoverlap`), simulated in every
+count are transistor cells in `nonoverlap`, drawn and simulated from its extraction in every
 integrator bench and guarded by their own planted faults, so there is no RTL, no gate-level netlist
 and no OpenROAD flow.
 
@@ -340,11 +381,11 @@ ss_hot_hv crossing, against 0.1 %.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols, and the two scripts that write most of them |
-| `spice/` | the ota, the switch network, the wire loads and the top level |
+| `xschem/` | leaf schematics and symbols, and the script that writes the op amp's three leaves |
+| `spice/` | the ota, the switch network, the estimated straps between the cells and the top level |
 | `benches/` | the ngspice decks of every row, the Cc sweep, the crossings' configuration and the script that records the crossing and mismatch runs |
-| `layout/` | the layout script of the ota, its picture script and the LU.b measurement |
-| `signoff/` | the two configurations, the specification's limits (a copy of the locked file) and the pending list |
+| `layout/` | one layout script for each drawn cell, the picture script and the LU.b measurement |
+| `signoff/` | the integrator's configuration, one for each drawn cell, the specification's limits (a copy of the locked file) and the pending list |
 | `model/` | the settling and noise model, the model bench and its extractions |
 | `tests/` | known-answer tests of the benches' measurements, of the model and of the scripts, their circuits in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, and the tables and plots of the outside-CI runs |
