@@ -30,8 +30,10 @@ xdut vdd 0 ibias clk mode rst pd vcm vin vref out sc_integrator
 Cload out 0 2p
 
 * With pd high from the start the operating point has no solution, because most
-* nodes of the op amp and the bias float then, so pd rises in the transient.
-.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.rq)=0 v(xdut.xphase.ws1)=0 v(xdut.xphase.ws2)=0 v(xdut.xphase.ws3)=0 v(xdut.xphase.ws4)=0
+* nodes of the op amp and the bias float then, so pd rises in the transient. The mode latch
+* starts in the state that the mode pin asks for: with the extracted cells the operating
+* point found no solution at ss_cold in low power otherwise.
+.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.sl)={vdd*(1-modeq)} v(xdut.xphase.rq)=0 v(xdut.xphase.ws1)=0 v(xdut.xphase.ws2)=0 v(xdut.xphase.ws3)=0 v(xdut.xphase.ws4)=0
 
 .control
 set num_threads=1

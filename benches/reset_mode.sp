@@ -57,7 +57,7 @@ Cload_down out_down 0 2p
 .control
 set num_threads=1
 save v(vdd) v(out_up) v(xup.vg) v(xup.sr) v(out_down) v(xdown.vg) v(xdown.sr)
-tran 10n 23u 0 10n
+tran 4n 23u 0 4n
 
 * when Sr opened
 meas tran vsup find v(vdd) at=1u

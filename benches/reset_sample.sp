@@ -35,10 +35,11 @@ set num_threads=1
 save v(vdd) v(out) v(xdut.vg)
 tran 2n 3.5u 0 2n
 
-* start level
+* start level: the op amp moves out from its .ic by its own offset (up to about 6 mV on the
+* extracted cells' samples), so the guard allows 20 mV
 meas tran vsup find v(vdd) at=1.99u
 meas tran out0 find v(out) at=1.99u
-if abs(out0 - (vsup - 0.25)) > 5m
+if abs(out0 - (vsup - 0.25)) > 20m
   echo "error: out starts at $&out0 V, not vdd - 0.25 V"
   quit 1
 end

@@ -136,9 +136,10 @@ Characteristics
 Every row is held at five corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,
 -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C), with the kit's worst-case resistor and
 capacitor corners on the ss and ff corners. The figures come from one run of
-``signoff run signoff/sc_integrator.toml``, in which the op amp is simulated from its drawn
-layout, extracted with capacitance, and the other cells from their schematics with estimated wire
-loads. Min and max are over the corners that the row names, and typ is tt.
+``signoff run signoff/sc_integrator.toml``, in which every cell (ota, sc_network, bias_dist and
+nonoverlap) is simulated from its drawn layout, extracted with capacitance, and the straps between
+the cells are estimated loads until the macro is drawn. Min and max are over the corners that the
+row names, and typ is tt.
 
 .. list-table::
    :header-rows: 1
@@ -155,85 +156,85 @@ loads. Min and max are over the corners that the row names, and typ is tt.
      - 0.050
      - 0.111
      - 0.111
-     - five, extracted ota
+     - five, extracted cells
    * - settling error at the end of transfer, fast (settle_fast.err_pct)
      - 0.1 %
      - 0.0000
      - 0.0000
      - 0.0001
-     - five, extracted ota
+     - five, extracted cells
    * - settling error at the end of transfer, low power (settle_lp.err_pct)
      - 0.1 %
      - 0.0000
      - 0.0001
      - 0.0001
-     - five, extracted ota
+     - five, extracted cells
    * - DC gain, fast (openloop.a0_fast_db)
      - 75 dB min
      - 107.0
      - 116.6
      - 144.4
-     - five, extracted ota
+     - five, extracted cells
    * - DC gain, low power (openloop.a0_lp_db)
      - 75 dB min
      - 105.9
      - 126.2
      - 126.2
-     - five, extracted ota
+     - five, extracted cells
    * - least gain from 0.25 V to vdd - 0.25 V, fast / low power (openloop.amin_*_db)
      - 60 dB min
      - 104.8 / 113.9
      -
      -
-     - ss_hot, extracted ota
+     - ss_hot, extracted cells
    * - phase margin, lower of transfer and hold, fast (loop.pm_fast_deg)
      - 45 deg min
      - 52.0
      - 62.0
      - 69.7
-     - five, extracted ota
+     - five, extracted cells
    * - phase margin, low power (loop.pm_lp_deg)
      - 45 deg min
      - 52.8
      - 62.4
      - 68.7
-     - five, extracted ota
+     - five, extracted cells
    * - input offset, sigma of 30 samples, fast / low power (offset.vos_*_mv)
      - 3 mV max
      -
      - 1.29 / 1.30
      -
-     - tt, extracted ota
+     - tt, extracted cells
    * - supply current, fast at 1 MHz (settle_fast.idd_ua)
      - 200 uA max
      -
      - 106.9
      -
-     - tt, extracted ota
+     - tt, extracted cells
    * - supply current, low power at 125 kHz (settle_lp.idd_ua)
      - 45 uA max
      -
      - 20.1
      -
-     - tt, extracted ota
+     - tt, extracted cells
    * - input noise at 10 kHz, fast (noise.vn_10k_nv), an estimate
      - 80 nV/rtHz (stretch)
      -
      - 56.0
      -
-     - tt, extracted ota
+     - tt, extracted cells
    * - model against transistors on 0.1 % settling time, fast (model.fast_err_pct)
      - 15 % max
      - 2.22
      - 3.13
      - 3.13
-     - tt, ss_hot, ss_cold; model and extracted ota
+     - tt, ss_hot, ss_cold; model and extracted cells
    * - model against transistors, low power (model.lp_err_pct)
      - 15 % max
      - 0.36
      - 0.55
      - 3.62
-     - tt, ss_hot, ss_cold; model and extracted ota
+     - tt, ss_hot, ss_cold; model and extracted cells
 
 The rows of our own for reset, power-down and every clock phase come from the same run.
 
@@ -252,55 +253,55 @@ The rows of our own for reset, power-down and every clock phase come from the sa
      - 0.013
      - 0.013
      - 0.073
-     - five, extracted ota
+     - five, extracted cells
    * - move of out through the hold (integrate.hold_step_pct)
      - 0.05 %
      - 0.009
      - 0.009
      - 0.037
-     - five, extracted ota
+     - five, extracted cells
    * - out after one period of reset, fast / low power (reset_*.settle_mv)
      - 1.2 mV
      - 0.001 / 0.001
      - 0.003 / 0.001
      - 0.013 / 0.008
-     - five, extracted ota
+     - five, extracted cells
    * - charge left on Cint after the release, fast / low power (reset_*.err_mv)
      - 2 mV
      - 0.025 / 0.062
      - 0.392 / 0.393
      - 0.743 / 0.742
-     - five, extracted ota
+     - five, extracted cells
    * - the same, release asked on a mode-change edge (reset_mode.err_mv)
      - 2 mV
      - 0.062
      - 0.394
      - 0.742
-     - five, extracted ota
+     - five, extracted cells
    * - the same, largest of 30 mismatch samples (reset_sample.err_mv)
      - 2 mV
      -
      - 0.429
      -
-     - tt, extracted ota
+     - tt, extracted cells
    * - supply current in power-down, clock running (power_down.idd_pd_ua)
      - 0.1 uA at tt, 1 uA
      - 0.0004
      - 0.0006
      - 0.0149
-     - five, extracted ota
+     - five, extracted cells
    * - ibias pin from vdd in power-down (power_down.ibias_drop_mv)
      - 100 mV
      - 7.2
      - 11.0
      - 19.1
-     - five, extracted ota
+     - five, extracted cells
    * - first two transfers after wake-up, fast / low power (wake_*.err_pct)
      - 0.25 %
      - 0.004 / 0.003
      - 0.004 / 0.003
      - 0.077 / 0.044
-     - five, extracted ota
+     - five, extracted cells
 
 Settling
 --------
@@ -336,7 +337,7 @@ fast-mode window and 73 % of the low-power window unused.
 .. image:: model_transfer_tt.png
 
 The plot shows the error of ``out`` in units of the 0.1 % band during the transfer at tt, from the
-transistors (extracted ota) and from the model, both from the model bench at tt (configuration
+transistors (extracted cells) and from the model, both from the model bench at tt (configuration
 sc_integrator, ``make model-plots``). The grey band is the 0.1 % band and the vertical lines mark
 each last exit.
 

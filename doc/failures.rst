@@ -572,3 +572,30 @@ the bottom plate to vg (0.5 fF at first), which moves out while S1 samples, came
 with vg's line starting clear of S1 and S3 and 3.6 um between the bottom plates of Cs and Cint.
 These figures are from the integrate bench at five corners (``signoff sim``, configuration
 sc_integrator) and from cap_ratio (configuration sc_network).
+
+Wake count one edge short on the drawn nonoverlap
+-------------------------------------------------
+
+With every cell extracted, the first sign-off run released reset on the fourth p1 edge after
+``pd`` fell instead of the fifth at tt, ss_hot and ff_hot (wake_err_fast 0.39 to 0.64 %), while
+the cold corners and the schematic were right. a1b, the clock of every latch's master, was driven
+by the first delay inverter D11 (0.3/1.5 um NMOS) and carries about 60 fF as drawn. It fell so
+late after a1 rose that the reset latch's master still passed ``rd`` while the last wake stage's
+slave had already cleared ``busy``. D11 is now three times wider (0.9 and 1.8 um), and the release
+is on the fifth edge at every corner run (tt, ss_hot and ff_hot with the drawn cell).
+
+Operating point of the power-down bench at ss_cold
+--------------------------------------------------
+
+With the extracted switch array and bias cell, the power-down bench found no operating point at
+ss_cold for the low-power latch state, after gmin and source stepping and the transient fallback.
+The mode latch's slave now starts from ``.ic`` in the state that the mode pin asks for, and the
+run converges (0.69 nA in power-down).
+
+Time step of the mode-release deck on the extracted cells
+---------------------------------------------------------
+
+With every cell extracted, reset_mode stopped at ff_cold on "timestep too small" at node
+``ibias_up`` (14 us and 18 us in two runs) with a largest step of 10 ns. A 1 pF capacitor on the
+bench's ibias pins made it stop earlier (4 us). With 4 ns, as in the low-power wake deck, it runs
+(0.58 mV at ff_cold).

@@ -210,9 +210,14 @@ class ResetSampleTest(unittest.TestCase):
             self.assertAlmostEqual(figures["err_mv"], expected, delta=0.01)
 
     def test_start_off_rail_is_refused(self):
-        for offset in (10e-3, -10e-3):
+        for offset in (30e-3, -30e-3):
             with self.assertRaises(BenchRefused, msg=offset):
                 run("reset_sample", case("reset_sample_levels.cir"), self.params(startoff=offset))
+
+    def test_start_within_offset_is_taken(self):
+        for offset in (8e-3, -8e-3):
+            figures = run("reset_sample", case("reset_sample_levels.cir"), self.params(startoff=offset, left=0.6e-3))
+            self.assertAlmostEqual(figures["err_mv"], 0.6, delta=0.01, msg=offset)
 
     def test_no_vg_is_refused(self):
         circuit = case("reset_sample_levels.cir").replace("Vvg xdut.vg 0", "Vvg xdut.vgx 0")

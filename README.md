@@ -29,51 +29,51 @@ while the pair slews, and the sinks and top sources have long channels for offse
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/sc_integrator.toml` (configuration
-sc_integrator, kind models) at the five corners of the limits. The op amp is simulated from its
-drawn layout, extracted by signoff with capacitance only, and the other cells (bias_dist, tgate,
-nonoverlap) from their schematics with the estimated wire loads of `spice/sc_wires.spice`. The
-source column says which. The bench that makes each figure is named in the first column. Offset is
+sc_integrator, kind models) at the five corners of the limits. Every cell (ota, sc_network,
+bias_dist and nonoverlap) is simulated from its drawn layout, extracted by signoff with capacitance
+only, and the straps between the cells are the estimated loads of `spice/sc_wires.spice` until the
+macro is drawn. The bench that makes each figure is named in the first column. Offset is
 the sigma of 30 fixed-seed mismatch samples at tt, as the row asks. On the extraction every finger
 is a device of its own with its own mismatch sample, so offset reads lower there than on the
 schematic (2.34 and 2.27 mV).
 
 | row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted ota | 0.111 | 0.071 | 0.050 | 0.055 | 0.074 |
-| settle_fast, error at end of transfer (settle_fast.err_pct) | at most 0.1 % | extracted ota | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0000 |
-| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted ota | 0.0001 | 0.0001 | 0.0001 | 0.0000 | 0.0001 |
-| gain_fast (openloop.a0_fast_db) | at least 75 dB | extracted ota | 116.6 | 113.3 | 116.5 | 144.4 | 107.0 |
-| gain_lp (openloop.a0_lp_db) | at least 75 dB | extracted ota | 126.2 | 118.5 | 122.3 | 105.9 | 114.9 |
-| swing_fast, 0.25 V to vdd - 0.25 V (openloop.amin_fast_db) | at least 60 dB at ss_hot | extracted ota | | 104.8 | | | |
-| swing_lp (openloop.amin_lp_db) | at least 60 dB at ss_hot | extracted ota | | 113.9 | | | |
-| pm_fast, lower of transfer and hold (loop.pm_fast_deg) | at least 45 deg | extracted ota | 62.0 | 61.1 | 69.7 | 61.8 | 52.0 |
-| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted ota | 62.4 | 60.1 | 68.7 | 63.7 | 52.8 |
-| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted ota | 1.29 | | | | |
-| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted ota | 1.30 | | | | |
-| idd_fast (settle_fast.idd_ua) | at most 200 uA at tt | extracted ota | 106.9 | | | | |
-| idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted ota | 20.1 | | | | |
-| noise_fast, stretch (noise.vn_10k_nv, a .noise estimate) | at most 80 nV/rtHz | extracted ota | 56.0 | | | | |
-| idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted ota | 106.9 | | | | |
-| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 3.13 | 2.22 | 2.38 | | |
-| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted ota | 0.55 | 0.36 | 3.62 | | |
+| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted cells | 0.111 | 0.071 | 0.050 | 0.055 | 0.074 |
+| settle_fast, error at end of transfer (settle_fast.err_pct) | at most 0.1 % | extracted cells | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0000 |
+| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted cells | 0.0001 | 0.0001 | 0.0001 | 0.0000 | 0.0001 |
+| gain_fast (openloop.a0_fast_db) | at least 75 dB | extracted cells | 116.6 | 113.3 | 116.5 | 144.4 | 107.0 |
+| gain_lp (openloop.a0_lp_db) | at least 75 dB | extracted cells | 126.2 | 118.5 | 122.3 | 105.9 | 114.9 |
+| swing_fast, 0.25 V to vdd - 0.25 V (openloop.amin_fast_db) | at least 60 dB at ss_hot | extracted cells | | 104.8 | | | |
+| swing_lp (openloop.amin_lp_db) | at least 60 dB at ss_hot | extracted cells | | 113.9 | | | |
+| pm_fast, lower of transfer and hold (loop.pm_fast_deg) | at least 45 deg | extracted cells | 62.0 | 61.1 | 69.7 | 61.8 | 52.0 |
+| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted cells | 62.4 | 60.1 | 68.7 | 63.7 | 52.8 |
+| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted cells | 1.29 | | | | |
+| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted cells | 1.30 | | | | |
+| idd_fast (settle_fast.idd_ua) | at most 200 uA at tt | extracted cells | 106.9 | | | | |
+| idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted cells | 20.1 | | | | |
+| noise_fast, stretch (noise.vn_10k_nv, a .noise estimate) | at most 80 nV/rtHz | extracted cells | 56.0 | | | | |
+| idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted cells | 106.9 | | | | |
+| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 3.13 | 2.22 | 2.38 | | |
+| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 0.55 | 0.36 | 3.62 | | |
 
 The rows below are our own, for reset, power-down and the specification's "0.1 % in every clock
 phase" in the cases that the settle benches do not see. They come from the same run.
 
 | row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| mode_step, first transfer after each mode change (integrate.mode_step_pct) | at most 0.1 % | extracted ota | 0.013 | 0.071 | 0.020 | 0.055 | 0.073 |
-| hold_step, move through the hold after +1.2 V and -1.2 V transfers (integrate.hold_step_pct) | at most 0.05 % | extracted ota | 0.009 | 0.026 | 0.009 | 0.031 | 0.037 |
-| reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted ota | 0.003 | 0.009 | 0.002 | 0.001 | 0.013 |
-| reset_settle_lp (reset_lp.settle_mv) | at most 1.2 mV | extracted ota | 0.001 | 0.007 | 0.001 | 0.006 | 0.008 |
-| reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted ota | 0.392 | 0.025 | 0.062 | 0.743 | 0.060 |
-| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted ota | 0.393 | 0.183 | 0.062 | 0.742 | 0.294 |
-| reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted ota | 0.394 | 0.182 | 0.062 | 0.742 | 0.293 |
-| reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted ota | 0.429 | | | | |
-| idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted ota | 0.0006 | 0.0037 | 0.0004 | 0.0006 | 0.0149 |
-| pd_ibias_pin, ibias pin from vdd in power-down (power_down.ibias_drop_mv) | at most 100 mV | extracted ota | 11.0 | 19.1 | 14.5 | 7.2 | 12.6 |
-| wake_err_fast, first two transfers after wake-up (wake_fast.err_pct) | at most 0.25 % | extracted ota | 0.004 | 0.033 | 0.025 | 0.013 | 0.077 |
-| wake_err_lp (wake_lp.err_pct) | at most 0.25 % | extracted ota | 0.003 | 0.034 | 0.025 | 0.014 | 0.044 |
+| mode_step, first transfer after each mode change (integrate.mode_step_pct) | at most 0.1 % | extracted cells | 0.013 | 0.071 | 0.020 | 0.055 | 0.073 |
+| hold_step, move through the hold after +1.2 V and -1.2 V transfers (integrate.hold_step_pct) | at most 0.05 % | extracted cells | 0.009 | 0.026 | 0.009 | 0.031 | 0.037 |
+| reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted cells | 0.003 | 0.009 | 0.002 | 0.001 | 0.013 |
+| reset_settle_lp (reset_lp.settle_mv) | at most 1.2 mV | extracted cells | 0.001 | 0.007 | 0.001 | 0.006 | 0.008 |
+| reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted cells | 0.392 | 0.025 | 0.062 | 0.743 | 0.060 |
+| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted cells | 0.393 | 0.183 | 0.062 | 0.742 | 0.294 |
+| reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted cells | 0.394 | 0.182 | 0.062 | 0.742 | 0.293 |
+| reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted cells | 0.429 | | | | |
+| idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted cells | 0.0006 | 0.0037 | 0.0004 | 0.0006 | 0.0149 |
+| pd_ibias_pin, ibias pin from vdd in power-down (power_down.ibias_drop_mv) | at most 100 mV | extracted cells | 11.0 | 19.1 | 14.5 | 7.2 | 12.6 |
+| wake_err_fast, first two transfers after wake-up (wake_fast.err_pct) | at most 0.25 % | extracted cells | 0.004 | 0.033 | 0.025 | 0.013 | 0.077 |
+| wake_err_lp (wake_lp.err_pct) | at most 0.25 % | extracted cells | 0.003 | 0.034 | 0.025 | 0.014 | 0.044 |
 
 The datasheet (`doc/datasheet.rst`) gives every row as min, typ and max with its source, the pins
 and the mode-change rule, settling against the transfer window, noise and area.
@@ -100,24 +100,29 @@ and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.2 dB at t
 ss_hot, 144.4 / 105.9 dB at ff_cold, fast / low power, against at least 75 dB). Its area
 (`ota.area_um2`) is 33,309 um2.
 
-Seven planted faults were caught in those runs. `tests/faults/nonoverlap_no_lead.patch` (the early
-transfer phase lagging its main phase) fails row function_tt, `tests/faults/miller_c1_to_vss.patch`
-(C1 of the Miller network returned to vss instead of out, in the schematic and in the drawing) fails
-row pm_lp, and `tests/faults/pair_finger_to_inp.patch` (one finger of the input pair's
-common-centroid row drawn as the other device) fails lvs:ota. `tests/faults/sinks_low.patch`
-(the folding sinks at 1.2 times the tail, 24 units instead of 32, in the schematic and in the
-drawing) fails row model_fast, because a cascode branch is then nearly starved while the pair slews
-and the model's small-signal parameters do not follow that. `tests/faults/model_gm1_halved.patch` and
-`tests/faults/model_feedback_sign.patch` break the model itself and fail its known-answer tests
-(`tests/test_model.py`). `tests/faults/wake_count_fast_tap.patch` (the fast-mode input of the
-wake-count multiplexer wired to the low-power stage, so that reset is released two p1 edges after
-`pd` falls) fails row wake_err_fast.
+Nine planted faults are caught in the sign-off runs. In the integrator's configuration,
+`tests/faults/miller_c1_to_vss.patch` (C1 of the Miller network returned to vss instead of out, in
+the schematic and in the drawing) fails row pm_lp. `tests/faults/sinks_low.patch` (the folding sinks
+at 1.2 times the tail, 24 units instead of 32, in the schematic and in the drawing) fails row
+model_fast, because a cascode branch is then nearly starved while the pair slews and the model's
+small-signal parameters do not follow that. `tests/faults/wake_count_fast_tap.patch` (the fast-mode
+input of the wake-count multiplexer wired to the low-power stage, on the sheet and in the layout, so
+that reset is released two p1 edges after `pd` falls) fails row wake_err_fast.
+`tests/faults/model_gm1_halved.patch` and `tests/faults/model_feedback_sign.patch` break the model
+itself and fail its known-answer tests (`tests/test_model.py`). Each drawn cell's configuration
+holds one more: `tests/faults/pair_finger_to_inp.patch` (one finger of the input pair's
+common-centroid row drawn as the other device) fails lvs:ota, `tests/faults/cint_top_open.patch`
+(vg's TopMetal1 line stopping short of the first Cint unit) fails lvs:sc_network,
+`tests/faults/vbpc_unit_to_vbpx.patch` (one vbpc unit of the vbn mirror drawn as a vbpx unit) fails
+lvs:bias_dist, and `tests/faults/nonoverlap_no_lead.patch` (the early phase-2 buffer fed from p2
+instead of a2, on the sheet and in the layout, so that p2e lags p2) fails row phase_lead.
 
 ### Outside CI
 
 These runs are made by hand, and what they write is committed. The mismatch and crossing runs
-simulate the drawn ota, extracted, as the sign-off run does, and the other cells from their
-schematics. The Cc sweep ran on the schematic before the ota was drawn (see Slew-aware
+simulate the cells as the sign-off run does. Their committed records were made before
+sc_network, bias_dist and nonoverlap were drawn, with those cells from their schematics, and were
+not made again on the drawn cells. The Cc sweep ran on the schematic before the ota was drawn (see Slew-aware
 compensation).
 
 `make crossings` and `make mismatch` are plain `signoff sim` runs, and signoff judges their rows.
@@ -146,10 +151,9 @@ Both need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xs
 Python module, GNU make, patch and Python 3.11 or later with NumPy and SciPy. The sign-off tool `signoff` must be
 installed as well, because the project's sign-off is `signoff run` on each configuration in
 `signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`. Only a run
-whose last line is SIGNOFF PASS is signed off. Both signoff/ota.toml and signoff/sc_integrator.toml
-end SIGNOFF PASS. A whole `.ci/run` took about 45 minutes on 8 cores, most of it in the reset, wake
-and power-down benches at five corners and the 30 reset samples, so it is over the 30 minutes that
-CI aims at. `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
+whose last line is SIGNOFF PASS is signed off. `.ci/run` starts the five runs at once and prints
+each one's log when it ends.
+`make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
 `make model-plots` (about 5 minutes).
 `make crossings` takes about 20 minutes on 2 cores. `make mismatch` runs 600 samples at about
 3 s each on 2 cores (timed over 40), so about half an hour. Both take these variables on the
@@ -247,7 +251,8 @@ Each of the three has its own configuration of kind analog (`signoff/sc_network.
 `signoff/bias_dist.toml`, `signoff/nonoverlap.toml`) with DRC, LVS, extraction, its area against
 the plan's budget and one row on the block alone: Cs/Cint from an AC run of the extracted array and
 its sigma over 30 mismatch samples, each bias current against its multiple of the 5 uA reference
-in each mode, and the least non-overlap gap at every corner.
+in each mode, and the least non-overlap gap and the least lead of the early phases at every
+corner.
 
 ## Mode changes
 
@@ -335,7 +340,7 @@ sample from the kT/C terms and the op amp's `.noise` density. `tests/test_model.
 known answers and to Table I of the paper's Application example.
 
 The command bench `model` (`model/bench.py`) takes every parameter from simulations of the netlist
-that signoff hands it, at the corner of the run, so on the sign-off run it reads the extracted ota.
+that signoff hands it, at the corner of the run, so on the sign-off run it reads the extracted cells.
 `benches/model_network.sp` gives Cs, Cint, the virtual-ground parasitics, the load, the switch
 resistance and the Miller capacitors as drawn, `benches/model_ota.sp` the op amp's open-loop gain
 and phase under two loads, its input admittance, its slew rate and its noise, and
@@ -357,11 +362,15 @@ and no OpenROAD flow.
 ## Not met or not built
 
 Every row of the specification is built and met, and so is every row of our own.
-`signoff/pending`, which CI prints, keeps one item of our own, wide_line_rules: the kit deck's
+`signoff/pending`, which CI prints, keeps two items. wide_line_rules is our own: the kit deck's
 wide-line spacing rules run in signoff's DRC as written, with no check of ours beside them.
+bias_dist:goals:bias_dist.area_um2 is the plan's area budget of bias_dist (4,854 against
+2,500 um2), so `signoff/bias_dist.toml` ends SIGNOFF OPEN.
 
-Only the ota is drawn. bias_dist, nonoverlap, the switch network and the top level are simulated
-from their schematics with estimated wire loads.
+Every cell is drawn, but the integrator is not one macro yet. The four cells are joined in
+`spice/sc_integrator.spice` with estimated strap loads, the ota keeps its first drawing of
+33,309 um2 against a budget of 15,000 um2, and the op amp's three leaves are still written by
+`xschem/op_amp.py`.
 
 The known-answer tests hold listed misses, which do not fail CI:
 
@@ -374,8 +383,7 @@ The known-answer tests hold listed misses, which do not fail CI:
   1.1 us apart and the paper's figure falls between them.
 
 Margins to watch: the fast-mode phase margin at ff_hot is 52.0 degrees on the extraction against the
-sweep's 50, and the low-power ring at ff_hot is 0.68 of the band, where the 70 % rule does not apply. mode_step reads 0.073 % at ff_hot and 0.088 % at the
-ss_hot_hv crossing, against 0.1 %.
+sweep's 50, and the low-power ring at ff_hot is 0.68 of the band, where the 70 % rule does not apply. bias_dist's low-power current row reads 9.92 % at ff_cold against its own limit of 10 %.
 
 ## Files
 
