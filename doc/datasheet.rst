@@ -153,20 +153,20 @@ row names, and typ is tt.
      - corners, source
    * - step error, both modes and mode changes (integrate.worst_err_pct)
      - 0.25 %
-     - 0.050
-     - 0.111
-     - 0.111
+     - 0.034
+     - 0.034
+     - 0.076
      - five, extracted cells
    * - settling error at the end of transfer, fast (settle_fast.err_pct)
      - 0.1 %
      - 0.0000
-     - 0.0000
+     - 0.0001
      - 0.0001
      - five, extracted cells
    * - settling error at the end of transfer, low power (settle_lp.err_pct)
      - 0.1 %
      - 0.0000
-     - 0.0001
+     - 0.0000
      - 0.0001
      - five, extracted cells
    * - DC gain, fast (openloop.a0_fast_db)
@@ -189,26 +189,26 @@ row names, and typ is tt.
      - ss_hot, extracted cells
    * - phase margin, lower of transfer and hold, fast (loop.pm_fast_deg)
      - 45 deg min
-     - 52.0
-     - 62.0
-     - 69.7
+     - 51.9
+     - 61.9
+     - 69.6
      - five, extracted cells
    * - phase margin, low power (loop.pm_lp_deg)
      - 45 deg min
      - 52.8
-     - 62.4
+     - 62.3
      - 68.7
      - five, extracted cells
    * - input offset, sigma of 30 samples, fast / low power (offset.vos_*_mv)
      - 3 mV max
      -
-     - 1.29 / 1.30
+     - 1.69 / 1.71
      -
      - tt, extracted cells
    * - supply current, fast at 1 MHz (settle_fast.idd_ua)
      - 200 uA max
      -
-     - 106.9
+     - 106.6
      -
      - tt, extracted cells
    * - supply current, low power at 125 kHz (settle_lp.idd_ua)
@@ -225,15 +225,15 @@ row names, and typ is tt.
      - tt, extracted cells
    * - model against transistors on 0.1 % settling time, fast (model.fast_err_pct)
      - 15 % max
-     - 2.22
-     - 3.13
-     - 3.13
+     - 2.06
+     - 3.04
+     - 3.04
      - tt, ss_hot, ss_cold; model and extracted cells
    * - model against transistors, low power (model.lp_err_pct)
      - 15 % max
-     - 0.36
-     - 0.55
-     - 3.62
+     - 0.27
+     - 0.56
+     - 3.73
      - tt, ss_hot, ss_cold; model and extracted cells
 
 The rows of our own for reset, power-down and every clock phase come from the same run.
@@ -250,45 +250,45 @@ The rows of our own for reset, power-down and every clock phase come from the sa
      - corners, source
    * - first transfer after each mode change (integrate.mode_step_pct)
      - 0.1 %
-     - 0.013
-     - 0.013
-     - 0.073
+     - 0.009
+     - 0.026
+     - 0.076
      - five, extracted cells
    * - move of out through the hold (integrate.hold_step_pct)
      - 0.05 %
-     - 0.009
-     - 0.009
-     - 0.037
+     - 0.007
+     - 0.010
+     - 0.038
      - five, extracted cells
    * - out after one period of reset, fast / low power (reset_*.settle_mv)
      - 1.2 mV
      - 0.001 / 0.001
      - 0.003 / 0.001
-     - 0.013 / 0.008
+     - 0.017 / 0.008
      - five, extracted cells
    * - charge left on Cint after the release, fast / low power (reset_*.err_mv)
      - 2 mV
-     - 0.025 / 0.062
-     - 0.392 / 0.393
-     - 0.743 / 0.742
+     - 0.015 / 0.016
+     - 0.294 / 0.294
+     - 0.581 / 0.576
      - five, extracted cells
    * - the same, release asked on a mode-change edge (reset_mode.err_mv)
      - 2 mV
-     - 0.062
-     - 0.394
-     - 0.742
+     - 0.022
+     - 0.293
+     - 0.578
      - five, extracted cells
    * - the same, largest of 30 mismatch samples (reset_sample.err_mv)
      - 2 mV
      -
-     - 0.429
+     - 0.319
      -
      - tt, extracted cells
    * - supply current in power-down, clock running (power_down.idd_pd_ua)
      - 0.1 uA at tt, 1 uA
-     - 0.0004
-     - 0.0006
-     - 0.0149
+     - 0.0008
+     - 0.0010
+     - 0.0151
      - five, extracted cells
    * - ibias pin from vdd in power-down (power_down.ibias_drop_mv)
      - 100 mV
@@ -298,9 +298,9 @@ The rows of our own for reset, power-down and every clock phase come from the sa
      - five, extracted cells
    * - first two transfers after wake-up, fast / low power (wake_*.err_pct)
      - 0.25 %
-     - 0.004 / 0.003
-     - 0.004 / 0.003
-     - 0.077 / 0.044
+     - 0.010 / 0.009
+     - 0.021 / 0.022
+     - 0.049 / 0.050
      - five, extracted cells
 
 Settling
@@ -321,17 +321,17 @@ later. The op amp slews for about half of that time in fast mode and two thirds 
      - max
      - transfer window
    * - fast mode (settle_fast.tsettle_ns)
-     - 151 ns
-     - 180 ns
-     - 229 ns
+     - 153 ns
+     - 182 ns
+     - 233 ns
      - 500 ns
    * - low-power mode (settle_lp.tsettle_ns)
-     - 728 ns
-     - 873 ns
-     - 1088 ns
+     - 731 ns
+     - 877 ns
+     - 1096 ns
      - 4 us
 
-These are the five-corner figures of the same sign-off run. The slowest corner leaves 54 % of the
+These are the five-corner figures of the same sign-off run. The slowest corner leaves 53 % of the
 fast-mode window and 73 % of the low-power window unused.
 
 .. image:: model_transfer_tt.png
@@ -371,7 +371,7 @@ loads, so it also carries the lag of the mirror pole and the nulling resistors. 
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - model bench at tt
+   * - model bench at tt, sign-off run
      - fast
      - low power
      - how it is read
@@ -381,34 +381,34 @@ loads, so it also carries the lag of the mirror pole and the nulling resistors. 
      - unity-gain frequency and Cc
    * - I0
      - 20.1 uA
-     - 2.96 uA
+     - 2.95 uA
      - slew rate and Cc
    * - gm2 (output conductance)
-     - 425.7 uS
+     - 425.6 uS
      - 124.2 uS
      - second pole under 2 and 3 pF
    * - C1 (equivalent gp/gn capacitance)
-     - 455 fF
-     - 504 fF
+     - 458 fF
+     - 506 fF
      - the same, at the transfer load
    * - Cc
      - 1600 fF
      - 1500 fF
      - Miller capacitors as drawn, by AC
    * - op amp input capacitance
-     - 52.0 fF
+     - 52.2 fF
      - 44.1 fF
      - input admittance at crossover
    * - slewing period (model)
-     - 86.6 ns
-     - 572.1 ns
+     - 86.5 ns
+     - 571.8 ns
      -
    * - 0.1 % settling: model / transistors
-     - 166.9 / 172.4 ns
-     - 861.0 / 866.3 ns
+     - 167.6 / 172.9 ns
+     - 863.5 / 868.3 ns
      - from switch-on
 
-Cs, Cint, the virtual-ground parasitics (59.6 fF at tt) and the switch resistance (1.18 kohm in series with
+Cs, Cint, the virtual-ground parasitics (87.9 fF at tt on the extracted array) and the switch resistance (1.18 kohm in series with
 Cs, with the 100 ohm of the ``vref`` source) come from an AC run of the switch network in charge
 transfer.
 
@@ -498,7 +498,7 @@ Every block is drawn, and each one's area is the ``area_um2`` figure of its own 
      - 4,854
      - 2,500
    * - nonoverlap
-     - 941
+     - 948
      - 1,500
 
 The ota keeps its first drawing until it is compacted. bias_dist is about twice its budget, because

@@ -34,46 +34,47 @@ bias_dist and nonoverlap) is simulated from its drawn layout, extracted by signo
 only, and the straps between the cells are the estimated loads of `spice/sc_wires.spice` until the
 macro is drawn. The bench that makes each figure is named in the first column. Offset is
 the sigma of 30 fixed-seed mismatch samples at tt, as the row asks. On the extraction every finger
-is a device of its own with its own mismatch sample, so offset reads lower there than on the
-schematic (2.34 and 2.27 mV).
+is a device of its own with its own mismatch sample. The offset read 1.29 and 1.30 mV in the
+sign-off run before bias_dist was drawn, 1.69 and 1.71 mV with every cell extracted, and 2.34 and
+2.27 mV on the schematics. The cause of the rise with the drawn bias_dist was not looked into.
 
 | row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted cells | 0.111 | 0.071 | 0.050 | 0.055 | 0.074 |
-| settle_fast, error at end of transfer (settle_fast.err_pct) | at most 0.1 % | extracted cells | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0000 |
-| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted cells | 0.0001 | 0.0001 | 0.0001 | 0.0000 | 0.0001 |
+| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted cells | 0.034 | 0.076 | 0.053 | 0.060 | 0.059 |
+| settle_fast, error at end of transfer (settle_fast.err_pct) | at most 0.1 % | extracted cells | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
+| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted cells | 0.0000 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
 | gain_fast (openloop.a0_fast_db) | at least 75 dB | extracted cells | 116.6 | 113.3 | 116.5 | 144.4 | 107.0 |
 | gain_lp (openloop.a0_lp_db) | at least 75 dB | extracted cells | 126.2 | 118.5 | 122.3 | 105.9 | 114.9 |
 | swing_fast, 0.25 V to vdd - 0.25 V (openloop.amin_fast_db) | at least 60 dB at ss_hot | extracted cells | | 104.8 | | | |
 | swing_lp (openloop.amin_lp_db) | at least 60 dB at ss_hot | extracted cells | | 113.9 | | | |
-| pm_fast, lower of transfer and hold (loop.pm_fast_deg) | at least 45 deg | extracted cells | 62.0 | 61.1 | 69.7 | 61.8 | 52.0 |
-| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted cells | 62.4 | 60.1 | 68.7 | 63.7 | 52.8 |
-| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted cells | 1.29 | | | | |
-| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted cells | 1.30 | | | | |
-| idd_fast (settle_fast.idd_ua) | at most 200 uA at tt | extracted cells | 106.9 | | | | |
+| pm_fast, lower of transfer and hold (loop.pm_fast_deg) | at least 45 deg | extracted cells | 61.9 | 61.0 | 69.6 | 61.7 | 51.9 |
+| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted cells | 62.3 | 60.1 | 68.7 | 63.6 | 52.8 |
+| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted cells | 1.69 | | | | |
+| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted cells | 1.71 | | | | |
+| idd_fast (settle_fast.idd_ua) | at most 200 uA at tt | extracted cells | 106.6 | | | | |
 | idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted cells | 20.1 | | | | |
 | noise_fast, stretch (noise.vn_10k_nv, a .noise estimate) | at most 80 nV/rtHz | extracted cells | 56.0 | | | | |
-| idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted cells | 106.9 | | | | |
-| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 3.13 | 2.22 | 2.38 | | |
-| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 0.55 | 0.36 | 3.62 | | |
+| idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted cells | 106.6 | | | | |
+| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 3.04 | 2.25 | 2.06 | | |
+| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 0.56 | 0.27 | 3.73 | | |
 
 The rows below are our own, for reset, power-down and the specification's "0.1 % in every clock
 phase" in the cases that the settle benches do not see. They come from the same run.
 
 | row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| mode_step, first transfer after each mode change (integrate.mode_step_pct) | at most 0.1 % | extracted cells | 0.013 | 0.071 | 0.020 | 0.055 | 0.073 |
-| hold_step, move through the hold after +1.2 V and -1.2 V transfers (integrate.hold_step_pct) | at most 0.05 % | extracted cells | 0.009 | 0.026 | 0.009 | 0.031 | 0.037 |
-| reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted cells | 0.003 | 0.009 | 0.002 | 0.001 | 0.013 |
+| mode_step, first transfer after each mode change (integrate.mode_step_pct) | at most 0.1 % | extracted cells | 0.026 | 0.076 | 0.009 | 0.060 | 0.058 |
+| hold_step, move through the hold after +1.2 V and -1.2 V transfers (integrate.hold_step_pct) | at most 0.05 % | extracted cells | 0.010 | 0.026 | 0.007 | 0.024 | 0.038 |
+| reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted cells | 0.003 | 0.011 | 0.002 | 0.001 | 0.017 |
 | reset_settle_lp (reset_lp.settle_mv) | at most 1.2 mV | extracted cells | 0.001 | 0.007 | 0.001 | 0.006 | 0.008 |
-| reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted cells | 0.392 | 0.025 | 0.062 | 0.743 | 0.060 |
-| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted cells | 0.393 | 0.183 | 0.062 | 0.742 | 0.294 |
-| reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted cells | 0.394 | 0.182 | 0.062 | 0.742 | 0.293 |
-| reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted cells | 0.429 | | | | |
-| idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted cells | 0.0006 | 0.0037 | 0.0004 | 0.0006 | 0.0149 |
+| reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted cells | 0.294 | 0.072 | 0.015 | 0.581 | 0.152 |
+| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted cells | 0.294 | 0.231 | 0.016 | 0.576 | 0.381 |
+| reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted cells | 0.293 | 0.231 | 0.022 | 0.578 | 0.380 |
+| reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted cells | 0.319 | | | | |
+| idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted cells | 0.0010 | 0.0042 | 0.0008 | 0.0008 | 0.0151 |
 | pd_ibias_pin, ibias pin from vdd in power-down (power_down.ibias_drop_mv) | at most 100 mV | extracted cells | 11.0 | 19.1 | 14.5 | 7.2 | 12.6 |
-| wake_err_fast, first two transfers after wake-up (wake_fast.err_pct) | at most 0.25 % | extracted cells | 0.004 | 0.033 | 0.025 | 0.013 | 0.077 |
-| wake_err_lp (wake_lp.err_pct) | at most 0.25 % | extracted cells | 0.003 | 0.034 | 0.025 | 0.014 | 0.044 |
+| wake_err_fast, first two transfers after wake-up (wake_fast.err_pct) | at most 0.25 % | extracted cells | 0.021 | 0.014 | 0.010 | 0.049 | 0.035 |
+| wake_err_lp (wake_lp.err_pct) | at most 0.25 % | extracted cells | 0.022 | 0.036 | 0.009 | 0.050 | 0.041 |
 
 The datasheet (`doc/datasheet.rst`) gives every row as min, typ and max with its source, the pins
 and the mode-change rule, settling against the transfer window, noise and area.
@@ -82,23 +83,36 @@ The same run printed these figures, which no row holds.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0.1 % settling, fast (settle_fast.tsettle_ns) | 181 ns | 227 ns | 177 ns | 152 ns | 231 ns |
-| 0.1 % settling, low power (settle_lp.tsettle_ns) | 876 ns | 1093 ns | 842 ns | 731 ns | 910 ns |
-| next ring peak over the band, fast (settle_fast.ring_ratio) | 0.30 | 0.28 | 0.02 | 0.39 | 0.22 |
-| next ring peak over the band, low power (settle_lp.ring_ratio) | 0.06 | 0.11 | 0.30 | 0.06 | 0.68 |
-| largest fold-node move in the step, fast (settle_fast.fold_move_mv) | 128 mV | 113 mV | 129 mV | 133 mV | 110 mV |
-| largest fold-node move in the step, low power (settle_lp.fold_move_mv) | 208 mV | 203 mV | 225 mV | 205 mV | 186 mV |
-| step with vin = vref, injection and offset (integrate.inj_step_pct) | 0.001 % | 0.004 % | 0.005 % | 0.013 % | 0.038 % |
-| phase margin in transfer / hold, fast (loop) | 66.6 / 62.0 | 66.8 / 61.1 | 73.3 / 69.7 | 66.1 / 61.8 | 58.8 / 52.0 |
-| phase margin in transfer / hold, low power (loop) | 66.8 / 62.4 | 65.3 / 60.1 | 71.8 / 68.7 | 67.7 / 63.7 | 59.5 / 52.8 |
-| 0.1 % settling from switch-on, model / transistors, fast (model) | 167.6 / 173.0 ns | 208.0 / 212.7 ns | 163.2 / 167.2 ns | | |
-| 0.1 % settling from switch-on, model / transistors, low power (model) | 863.2 / 868.0 ns | 1083.5 / 1079.6 ns | 861.4 / 831.3 ns | | |
+| 0.1 % settling, fast (settle_fast.tsettle_ns) | 182 ns | 228 ns | 178 ns | 153 ns | 233 ns |
+| 0.1 % settling, low power (settle_lp.tsettle_ns) | 877 ns | 1096 ns | 844 ns | 731 ns | 911 ns |
+| next ring peak over the band, fast (settle_fast.ring_ratio) | 0.31 | 0.29 | 0.01 | 0.41 | 0.23 |
+| next ring peak over the band, low power (settle_lp.ring_ratio) | 0.06 | 0.11 | 0.30 | 0.06 | 0.69 |
+| largest fold-node move in the step, fast (settle_fast.fold_move_mv) | 130 mV | 117 mV | 134 mV | 135 mV | 113 mV |
+| largest fold-node move in the step, low power (settle_lp.fold_move_mv) | 208 mV | 205 mV | 227 mV | 205 mV | 187 mV |
+| step with vin = vref, injection and offset (integrate.inj_step_pct) | -0.022 % | -0.002 % | -0.003 % | -0.034 % | 0.009 % |
+| phase margin in transfer / hold, fast (loop) | 66.5 / 61.9 | 66.7 / 61.0 | 73.2 / 69.6 | 66.0 / 61.7 | 58.6 / 51.9 |
+| phase margin in transfer / hold, low power (loop) | 66.8 / 62.3 | 65.3 / 60.1 | 71.7 / 68.7 | 67.6 / 63.6 | 59.4 / 52.8 |
+| 0.1 % settling from switch-on, model / transistors, fast (model) | 167.6 / 172.9 ns | 207.9 / 212.7 ns | 163.6 / 167.0 ns | | |
+| 0.1 % settling from switch-on, model / transistors, low power (model) | 863.5 / 868.3 ns | 1083.3 / 1080.4 ns | 862.9 / 831.8 ns | | |
 
 The drawn ota is signed off on its own by `signoff run signoff/ota.toml` (configuration ota, kind
 analog), which ends SIGNOFF PASS: DRC in the kit's deck with no error, an LVS match, the extraction,
 and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.2 dB at tt, 113.3 / 118.5 dB at
 ss_hot, 144.4 / 105.9 dB at ff_cold, fast / low power, against at least 75 dB). Its area
-(`ota.area_um2`) is 33,309 um2.
+(`ota.area_um2`) is 33,309 um2. The other cells' configurations end SIGNOFF PASS (sc_network,
+nonoverlap) and SIGNOFF OPEN (bias_dist, whose area goal is open). Their rows, from the same CI run:
+
+| configuration, row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| sc_network, ratio_error, cycle gain Cs/Cint against 0.5 (cap_ratio.err_pct) | within 0.1 % | -0.010 | -0.009 | -0.009 | -0.011 | -0.011 |
+| sc_network, ratio_sigma, 30 mismatch samples (cap_ratio.err_pct, sigma) | at most 0.1 % | 0.044 | | | | |
+| bias_dist, bias_fast, worst bias current against its multiple of 5 uA (bias_currents.err_fast_pct) | at most 10 % | 3.88 | 2.12 | 2.12 | 5.58 | 2.97 |
+| bias_dist, bias_lp (bias_currents.err_lp_pct) | at most 10 % | 6.79 | 4.03 | 4.03 | 9.92 | 5.03 |
+| nonoverlap, phase_gap, least non-overlap (phase_gap.gap_ns) | at least 0.3 ns | 0.90 | 1.50 | 1.12 | 0.65 | 1.12 |
+| nonoverlap, phase_lead, least lead of p1e and p2e (phase_gap.lead_ns) | at least 0.5 ns | 2.07 | 3.73 | 2.22 | 1.39 | 3.21 |
+
+The cells' areas (`CELL.area_um2`) are sc_network 5,886 um2, bias_dist 4,854 um2 and nonoverlap
+948 um2.
 
 Nine planted faults are caught in the sign-off runs. In the integrator's configuration,
 `tests/faults/miller_c1_to_vss.patch` (C1 of the Miller network returned to vss instead of out, in
@@ -152,7 +166,10 @@ Python module, GNU make, patch and Python 3.11 or later with NumPy and SciPy. Th
 installed as well, because the project's sign-off is `signoff run` on each configuration in
 `signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`. Only a run
 whose last line is SIGNOFF PASS is signed off. `.ci/run` starts the five runs at once and prints
-each one's log when it ends.
+each one's log when it ends. A whole `.ci/run` on a clean clone took 42 minutes on 8 cores, over the
+30 minutes that CI aims at: the integrator's rows at five corners on the extracted cells took
+32 minutes and its five faults 10 minutes, while the cells' own runs finished within the first
+minutes.
 `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
 `make model-plots` (about 5 minutes).
 `make crossings` takes about 20 minutes on 2 cores. `make mismatch` runs 600 samples at about
@@ -361,7 +378,8 @@ and no OpenROAD flow.
 
 ## Not met or not built
 
-Every row of the specification is built and met, and so is every row of our own.
+Every row of the specification is built and met, and so is every row of our own. CI takes
+42 minutes on 8 cores, over its aim of 30.
 `signoff/pending`, which CI prints, keeps two items. wide_line_rules is our own: the kit deck's
 wide-line spacing rules run in signoff's DRC as written, with no check of ours beside them.
 bias_dist:goals:bias_dist.area_um2 is the plan's area budget of bias_dist (4,854 against
@@ -382,8 +400,8 @@ The known-answer tests hold listed misses, which do not fail CI:
   paper's 2.034 us (+8.2 %, past the 5 % that the other rows meet). At 5 pF successive ring peaks are
   1.1 us apart and the paper's figure falls between them.
 
-Margins to watch: the fast-mode phase margin at ff_hot is 52.0 degrees on the extraction against the
-sweep's 50, and the low-power ring at ff_hot is 0.68 of the band, where the 70 % rule does not apply. bias_dist's low-power current row reads 9.92 % at ff_cold against its own limit of 10 %.
+Margins to watch: the fast-mode phase margin at ff_hot is 51.9 degrees on the extraction against the
+sweep's 50, and the low-power ring at ff_hot is 0.69 of the band, where the 70 % rule does not apply. bias_dist's low-power current row reads 9.92 % at ff_cold against its own limit of 10 %.
 
 ## Files
 
