@@ -84,8 +84,7 @@ def pin(layer, net, x, y):
 UNIT = 25.76
 PLATE = 0.6            # bottom plate (Metal5) beyond the MIM
 Y_CAP = 13.2
-ROW = [('dummy', 'vss', 'vss'), ('cint', 'vg', 'out'), ('cs', 'top', 'bot'), ('cint', 'vg', 'out'),
-       ('dummy', 'vss', 'vss')]
+ROW = ['dummy', 'cint', 'cs', 'cint', 'dummy']
 # bottom plate to bottom plate: Cs stands further from the Cint units, whose top plates on vg
 # would otherwise pick up its bottom plate's swing
 GAPS = [1.2, 3.6, 3.6, 1.2]
@@ -218,7 +217,7 @@ for name, kind in ORDER:
         pad('cont', xc, gate_y, 0.08)
     box('m1', fingers_x[0] - 0.15, gate_y - 0.13, fingers_x[-1] + 0.15, gate_y + 0.13)
     right_edge = max(b.right for b in shapes_of(cell, 'activ', trans))
-    devices[(name, kind)] = (x, right_edge, fingers_x[0], gate_y, gate_n if kind == 'n' else gate_p)
+    devices[(name, kind)] = (x, fingers_x[0], gate_y, gate_n if kind == 'n' else gate_p)
     if kind == 'p':
         wells[-1][1] = right_edge
     x = right_edge
@@ -256,9 +255,11 @@ COLUMNS = [
 PINS_BELOW = ['p1', 'vin', 'p1b', 'p2b', 'p2', 'vref', 'p1e', 'vcm', 'p1eb', 'p2eb', 'p2e', 'srb', 'sr']
 column_x = {}
 for name, kind, offset, net, origin, way in COLUMNS:
-    _, _, gate_x, gate_y, _ = devices[(name, kind)]
+    _, gate_x, gate_y, gate_net = devices[(name, kind)]
     xc = gate_x + offset
     if origin == 'gate':
+        if net != gate_net:
+            raise RuntimeError(f'column {net} on the gate of {name} {kind}, which is {gate_net}')
         y0 = gate_y
         via('via1', xc, y0)
         via('via2', xc, y0)
@@ -297,7 +298,7 @@ box('m3', x_spur - SPUR, TRACK['A'] - 0.15, x_spur + 0.15, TRACK['A'] + 0.15)
 # nets up to the capacitor row
 # Sr's twin: its PMOS gate rises on Metal1 to the vdd rail, and its piece of top joins the
 # top plate's column on a Metal3 line low in the array, far from bot's jog
-_, _, gate_x, gate_y, _ = devices[('ST', 'p')]
+_, gate_x, gate_y, _ = devices[('ST', 'p')]
 box('m1', gate_x - 0.13, gate_y, gate_x + 0.13, Y_NTAP + 0.5)
 x_twin = column_x['top'][0]
 Y_TWIN = Y_NTAP - 0.4
