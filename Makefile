@@ -15,9 +15,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 export PDK_ROOT PDK
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout picture sim test check-benches sweep-cc crossings mismatch model-plots sequence-plot clean
+.PHONY: all netlist layout reduced picture sim test check-benches sweep-cc crossings mismatch model-plots sequence-plot clean
 
-all: netlist layout
+all: netlist layout reduced
 
 netlist: $(NETLISTS) build/bench/bias_dist.spice
 
@@ -53,6 +53,14 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $<
 
+# Magic's extraction of each drawn cell, with its parallel fingers merged, is what the
+# integrator's benches simulate
+reduced: $(DRAWN:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml layout/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice $@
+
 # committed pictures of the drawn cells
 picture: $(DRAWN:%=doc/%_layout.png)
 
@@ -67,7 +75,7 @@ sim: netlist
 check-benches: netlist layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test: netlist check-benches
+test: netlist reduced check-benches
 
 sweep-cc: netlist
 	$(PYTHON) benches/sweep_cc.py

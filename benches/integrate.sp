@@ -5,8 +5,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 
 * clock: 4 fast cycles, 5 low-power cycles, 5 fast cycles; low at the start
-* the first p1 edge waits 2 us: the mode latch may power up in low power, and the
-* op amp needs that long to recover from the release of .ic
+* the first p1 edge waits 2 us for the op amp to recover from the release of .ic
 Vclk_fast1 clk_a 0 PULSE(0 {vdd} 2u 2n 2n 498n 1u 4)
 Vclk_slow clk_b clk_a PULSE(0 {vdd} 6u 2n 2n 3.998u 8u 5)
 Vclk_fast2 clk_c clk_b PULSE(0 {vdd} 46u 2n 2n 498n 1u 5)
@@ -45,8 +44,8 @@ xdut vdd 0 ibias clk mode rst pd vcm vin vref out sc_integrator
 * next stage
 Cload out 0 2p
 
-* reset latch open and wake count full
-.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.rq)=0 v(xdut.xphase.ws1)=0 v(xdut.xphase.ws2)=0 v(xdut.xphase.ws3)=0 v(xdut.xphase.ws4)=0
+* mode latch in fast mode as its pin, reset latch open and wake count full
+.ic v(out)=0.6 v(xdut.vg)=1.2 v(xdut.xphase.sl)=0 v(xdut.xphase.rq)=0 v(xdut.xphase.ws1)=0 v(xdut.xphase.ws2)=0 v(xdut.xphase.ws3)=0 v(xdut.xphase.ws4)=0
 
 .control
 set num_threads=1

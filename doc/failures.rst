@@ -599,3 +599,14 @@ With every cell extracted, reset_mode stopped at ff_cold on "timestep too small"
 ``ibias_up`` (14 us and 18 us in two runs) with a largest step of 10 ns. A 1 pF capacitor on the
 bench's ibias pins made it stop earlier (4 us). With 4 ns, as in the low-power wake deck, it runs
 (0.58 mV at ff_cold).
+
+First step of the integrate bench at tt
+---------------------------------------
+
+Once the benches simulated the merged extraction (``make reduced``), integrate read a worst step
+error of 0.125 % at tt, against 0.034 % before, while the other corners moved by less than
+0.02 %. The operating point had found the mode latch in low power. The first p1 edge latched fast
+mode, and out was still moving when the bench took its reference level at 2.49 us, so step 0
+read 1.5 mV short although its end value was within 0.2 mV of 1.8 V. The mode latch's slave now
+starts from ``.ic`` in the state of the mode pin, as in every other bench, and the worst error
+reads 0.036 % at tt and 0.031 % at ss_cold (``signoff sim``, configuration sc_integrator).
