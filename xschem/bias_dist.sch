@@ -64,14 +64,17 @@ T {low-power switch,
 under 10 mV drop
 at 4.3 uA} 560 110 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=M3 l=6u w=120u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=M3 l=3u w=72.9u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l7 lab=refx}
 N 520 190 520 230 {lab=refx}
 N 520 230 520 270 {lab=refx}
 N 520 330 520 400 {lab=vss}
-T {30 more units in low power:
-every mirror drops to 1/7} 560 250 0 0 0.2 0.2 {}
+T {joins the diode in low power:
+every mirror drops to 1/7.
+Only its ratio to M2 counts, so
+3 um length; width sets the low-power
+error even at ff_cold and ss_cold} 560 230 0 0 0.2 0.2 {}
 
 N 180 300 180 360 {lab=vbn}
 N 180 360 480 360 {lab=vbn}
