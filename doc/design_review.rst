@@ -313,9 +313,9 @@ extracted ota unless another source is named.
    * - R28
      - The macro misses 30,000 um2 with a supply ring.
      - moderate
-     - A per-block area table in the plan. As drawn, sc_network is 5,886 um2 (budget 6,000)
-       and nonoverlap 948 um2 (1,500). bias_dist is 4,854 um2 against 2,500 and stays open
-       in ``signoff/pending``. The ota is 33,309 um2 against 15,000 until it is compacted.
+     - A per-block area table in the plan. As drawn, sc_network is 5,886 um2 (budget 6,000),
+       bias_dist 2,186 um2 (2,500) and nonoverlap 948 um2 (1,500). The ota is 33,309 um2
+       against 15,000 until it is compacted.
      - the area figure of each cell's configuration (``signoff/sc_network.toml``,
        ``signoff/nonoverlap.toml`` and ``signoff/bias_dist.toml`` hold it to the table as a
        goal); the macro is not drawn yet

@@ -512,16 +512,17 @@ keeps 4 ns. The reset and mode-release decks ran at every corner with 10 ns.
 bias_dist over its area budget
 ------------------------------
 
-The first drawing of bias_dist took 6,185 um2 against a budget of 2,500 um2, with 1,150 um2 of
-gate. Each row of 4 um wide units had its own substrate tap and band of gate buses, so the row
-pitch was about 7.5 um for 4 um of channel, and a 4/6 unit with its 0.6 um gap to the next takes
-7.3 um of row for 6 um of gate. Moving the tap to 1.6 um under the activ and the next row 0.3 um
-above the top gate bus gave 5,781 um2. The vbn mirror was then redrawn as three pairs of rows that
-face one band of gate buses and share their taps, which gives 4,854 um2, still almost twice the
-budget. The twelve dummies at the row ends hold 290 um2 of gate alone, and the PMOS row and the
-row of long vbnc diodes and switches leave much of the cell's width empty. A count of the fingers
-for rows in one diffusion gives only 5 % less width, because an odd number of units ends a row at
-a drain, which needs a dummy of its own. The budget stays open.
+The first drawing of bias_dist took 4,854 um2 against a budget of 2,500 um2. Every 4/6 unit had a
+diffusion of its own, M3 alone was thirty such units, every row ended in two 4/6 dummies, and the
+PMOS row and the row of long vbnc diodes left much of the 74 um width empty. Only M3's current
+ratio to M2 sets the low-power currents, so M3 is now 72.9/3 um in 18 fingers, a quarter of its
+former gate, with the width trimmed until the low-power error is even between ff_cold (7.6 %) and
+ss_cold (7.1 %). Units that meet on a source stripe now share it, which takes a 4/6 unit from
+7.28 um of row to 6.38 um, and an output of one unit ends its diffusion where it stands. M3 is one
+14-finger chain in a row of its own and four fingers beside the mirror's units. The row-end dummies
+are 1 um long. The long M10 and M19 with their switches and pulls set one NMOS row of about 54 um,
+M8 and M17 with the vbp mirror set the single PMOS row, and the cell is four NMOS rows in two pairs
+under that PMOS row. The sign-off run of the bias_dist configuration gives 2,186 um2.
 
 PMOS gates off their NMOS gates in shared diffusion
 ---------------------------------------------------
