@@ -152,14 +152,17 @@ def devices(kind, y_act, items, tracks, rail, tie_y):
 
 
 def tie(poly, tie_y, stripes):
-    """A dummy's gate runs to the tap side and over to its outer stripe, which is on the rail."""
+    """A dummy's gate runs out on the tap side and over to its left stripe; both its stripes are on the rail."""
     xc = poly.center().x
     up = tie_y > poly.top
     yc = poly.top - 0.18 + TAP_GAP / 2 if up else poly.bottom + 0.18 - TAP_GAP / 2
-    box('poly', xc - 0.15, poly.top - 0.05 if up else yc - 0.15, xc + 0.15, yc + 0.15 if up else poly.bottom + 0.05)
+    if up:
+        box('poly', xc - 0.15, poly.top - 0.05, xc + 0.15, yc + 0.15)
+    else:
+        box('poly', xc - 0.15, yc - 0.15, xc + 0.15, poly.bottom + 0.05)
     pad('cont', xc, yc, 0.08)
-    outer = stripes[0]
-    box('m1', min(xc - 0.13, outer.left), min(yc - 0.13, tie_y), max(xc + 0.13, outer.right), max(yc + 0.13, tie_y))
+    left = stripes[0]
+    box('m1', min(xc - 0.13, left.left), min(yc - 0.13, tie_y), max(xc + 0.13, left.right), max(yc + 0.13, tie_y))
 
 
 def gate_buses(fingers, bus_y):
