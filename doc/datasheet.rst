@@ -88,7 +88,7 @@ the input device that follows it (about 3 fC) would land on Cint and read 0.14 %
 transfer after the change. A 24 fF capacitor from ``vg`` to ``vbpx``, a copy of the vbp diode that
 moves the other way by about 1.5 times as much, returns that charge. The integrate bench changes
 the mode both ways at the margin of the rule, and the first transfer after each change reads
-0.013 % at tt and at most 0.073 % (ff_hot) over the five corners on the extracted op amp (row
+0.028 % at tt and at most 0.076 % (ss_hot) over the five corners with every cell extracted (row
 mode_step, at most 0.1 %, in the sign-off run of ``signoff/sc_integrator.toml``).
 
 Reset
@@ -137,8 +137,10 @@ Every row is held at five corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_c
 -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C), with the kit's worst-case resistor and
 capacitor corners on the ss and ff corners. The figures come from one run of
 ``signoff run signoff/sc_integrator.toml``, in which every cell (ota, sc_network, bias_dist and
-nonoverlap) is simulated from its drawn layout, extracted with capacitance, and the straps between
-the cells are estimated loads until the macro is drawn. Min and max are over the corners that the
+nonoverlap) is simulated from its drawn layout, extracted with capacitance and with parallel fingers
+merged into one device, and the straps between the cells are estimated loads until the macro is
+drawn. A merged device draws its width and length errors once, as a multi-finger device of a
+schematic does, which sets the offset sigma below. Min and max are over the corners that the
 row names, and typ is tt.
 
 .. list-table::
@@ -153,8 +155,8 @@ row names, and typ is tt.
      - corners, source
    * - step error, both modes and mode changes (integrate.worst_err_pct)
      - 0.25 %
-     - 0.034
-     - 0.034
+     - 0.030
+     - 0.030
      - 0.076
      - five, extracted cells
    * - settling error at the end of transfer, fast (settle_fast.err_pct)
@@ -177,13 +179,13 @@ row names, and typ is tt.
      - five, extracted cells
    * - DC gain, low power (openloop.a0_lp_db)
      - 75 dB min
-     - 105.9
-     - 126.2
-     - 126.2
+     - 105.8
+     - 126.0
+     - 126.0
      - five, extracted cells
    * - least gain from 0.25 V to vdd - 0.25 V, fast / low power (openloop.amin_*_db)
      - 60 dB min
-     - 104.8 / 113.9
+     - 104.8 / 113.8
      -
      -
      - ss_hot, extracted cells
@@ -196,13 +198,13 @@ row names, and typ is tt.
    * - phase margin, low power (loop.pm_lp_deg)
      - 45 deg min
      - 52.8
-     - 62.3
-     - 68.7
+     - 62.2
+     - 68.2
      - five, extracted cells
    * - input offset, sigma of 30 samples, fast / low power (offset.vos_*_mv)
      - 3 mV max
      -
-     - 1.69 / 1.71
+     - 1.92 / 1.88
      -
      - tt, extracted cells
    * - supply current, fast at 1 MHz (settle_fast.idd_ua)
@@ -214,7 +216,7 @@ row names, and typ is tt.
    * - supply current, low power at 125 kHz (settle_lp.idd_ua)
      - 45 uA max
      -
-     - 20.1
+     - 19.9
      -
      - tt, extracted cells
    * - input noise at 10 kHz, fast (noise.vn_10k_nv), an estimate
@@ -225,15 +227,15 @@ row names, and typ is tt.
      - tt, extracted cells
    * - model against transistors on 0.1 % settling time, fast (model.fast_err_pct)
      - 15 % max
-     - 2.06
-     - 3.04
-     - 3.04
+     - 2.38
+     - 3.20
+     - 3.20
      - tt, ss_hot, ss_cold; model and extracted cells
    * - model against transistors, low power (model.lp_err_pct)
      - 15 % max
      - 0.27
-     - 0.56
-     - 3.73
+     - 0.57
+     - 5.07
      - tt, ss_hot, ss_cold; model and extracted cells
 
 The rows of our own for reset, power-down and every clock phase come from the same run.
@@ -250,45 +252,45 @@ The rows of our own for reset, power-down and every clock phase come from the sa
      - corners, source
    * - first transfer after each mode change (integrate.mode_step_pct)
      - 0.1 %
-     - 0.009
-     - 0.026
+     - 0.004
+     - 0.028
      - 0.076
      - five, extracted cells
    * - move of out through the hold (integrate.hold_step_pct)
      - 0.05 %
      - 0.007
-     - 0.010
-     - 0.038
+     - 0.007
+     - 0.034
      - five, extracted cells
    * - out after one period of reset, fast / low power (reset_*.settle_mv)
      - 1.2 mV
      - 0.001 / 0.001
      - 0.003 / 0.001
-     - 0.017 / 0.008
+     - 0.016 / 0.008
      - five, extracted cells
    * - charge left on Cint after the release, fast / low power (reset_*.err_mv)
      - 2 mV
-     - 0.015 / 0.016
-     - 0.294 / 0.294
-     - 0.581 / 0.576
+     - 0.017 / 0.018
+     - 0.289 / 0.289
+     - 0.576 / 0.571
      - five, extracted cells
    * - the same, release asked on a mode-change edge (reset_mode.err_mv)
      - 2 mV
-     - 0.022
-     - 0.293
-     - 0.578
+     - 0.018
+     - 0.288
+     - 0.575
      - five, extracted cells
    * - the same, largest of 30 mismatch samples (reset_sample.err_mv)
      - 2 mV
      -
-     - 0.319
+     - 0.329
      -
      - tt, extracted cells
    * - supply current in power-down, clock running (power_down.idd_pd_ua)
      - 0.1 uA at tt, 1 uA
-     - 0.0008
-     - 0.0010
-     - 0.0151
+     - 0.0006
+     - 0.0009
+     - 0.0150
      - five, extracted cells
    * - ibias pin from vdd in power-down (power_down.ibias_drop_mv)
      - 100 mV
@@ -322,17 +324,17 @@ later. The op amp slews for about half of that time in fast mode and two thirds 
      - transfer window
    * - fast mode (settle_fast.tsettle_ns)
      - 153 ns
-     - 182 ns
+     - 183 ns
      - 233 ns
      - 500 ns
    * - low-power mode (settle_lp.tsettle_ns)
-     - 731 ns
-     - 877 ns
-     - 1096 ns
+     - 746 ns
+     - 892 ns
+     - 1114 ns
      - 4 us
 
 These are the five-corner figures of the same sign-off run. The slowest corner leaves 53 % of the
-fast-mode window and 73 % of the low-power window unused.
+fast-mode window and 72 % of the low-power window unused.
 
 .. image:: model_transfer_tt.png
 
@@ -495,15 +497,14 @@ Every block is drawn, and each one's area is the ``area_um2`` figure of its own 
      - 5,886
      - 6,000
    * - bias_dist
-     - 4,854
+     - 2,186
      - 2,500
    * - nonoverlap
      - 948
      - 1,500
 
-The ota keeps its first drawing until it is compacted. bias_dist is about twice its budget, because
-its 6 um and 20 um mirror devices with their row-end dummies and the gate buses of the long PMOS
-and vbnc rows need that room at this density. That figure stays open in ``signoff/pending``.
+The ota keeps its first drawing until it is compacted. The other three cells are within their
+budgets.
 
 .. image:: ota_layout.png
 

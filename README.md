@@ -30,48 +30,52 @@ while the pair slews, and the sinks and top sources have long channels for offse
 
 Every figure below comes from one run of `signoff run signoff/sc_integrator.toml` (configuration
 sc_integrator, kind models) at the five corners of the limits. Every cell (ota, sc_network,
-bias_dist and nonoverlap) is simulated from its drawn layout, extracted by signoff with capacitance
-only, and the straps between the cells are the estimated loads of `spice/sc_wires.spice` until the
-macro is drawn. The bench that makes each figure is named in the first column. Offset is
-the sigma of 30 fixed-seed mismatch samples at tt, as the row asks. On the extraction every finger
-is a device of its own with its own mismatch sample. The offset read 1.29 and 1.30 mV in the
-sign-off run before bias_dist was drawn, 1.69 and 1.71 mV with every cell extracted, and 2.34 and
-2.27 mV on the schematics. The cause of the rise with the drawn bias_dist was not looked into.
+bias_dist and nonoverlap) is simulated from its drawn layout, extracted by Magic through signoff with
+capacitance only, and the straps between the cells are the estimated loads of `spice/sc_wires.spice`
+until the macro is drawn. `make reduced` merges the parallel fingers of each extraction into one
+device with `m` (`layout/merge_parallel.py`), only where the four nets and every size and junction
+agree, so the circuit is the same and the benches run in about half the time. The bench that makes
+each figure is named in the first column. Offset is the sigma of 30 fixed-seed mismatch samples at
+tt, as the row asks. The kit draws a device's width and length errors once for each instance, not
+scaled by `m`, so a merged device keeps the whole error of one finger, as a multi-finger device of
+a schematic does, and the offset reads higher than on the unmerged extraction (1.69 and 1.71 mV in
+the previous sign-off run, where each finger drew its own). With 30 samples a sigma is known to
+about 13 %.
 
 | row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted cells | 0.034 | 0.076 | 0.053 | 0.060 | 0.059 |
+| function, worst step error (integrate.worst_err_pct) | at most 0.25 % | extracted cells | 0.030 | 0.076 | 0.031 | 0.063 | 0.059 |
 | settle_fast, error at end of transfer (settle_fast.err_pct) | at most 0.1 % | extracted cells | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 |
-| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted cells | 0.0000 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| settle_lp, error at end of transfer (settle_lp.err_pct) | at most 0.1 % | extracted cells | 0.0000 | 0.0000 | 0.0000 | 0.0001 | 0.0000 |
 | gain_fast (openloop.a0_fast_db) | at least 75 dB | extracted cells | 116.6 | 113.3 | 116.5 | 144.4 | 107.0 |
-| gain_lp (openloop.a0_lp_db) | at least 75 dB | extracted cells | 126.2 | 118.5 | 122.3 | 105.9 | 114.9 |
+| gain_lp (openloop.a0_lp_db) | at least 75 dB | extracted cells | 126.0 | 118.4 | 122.4 | 105.8 | 114.9 |
 | swing_fast, 0.25 V to vdd - 0.25 V (openloop.amin_fast_db) | at least 60 dB at ss_hot | extracted cells | | 104.8 | | | |
-| swing_lp (openloop.amin_lp_db) | at least 60 dB at ss_hot | extracted cells | | 113.9 | | | |
+| swing_lp (openloop.amin_lp_db) | at least 60 dB at ss_hot | extracted cells | | 113.8 | | | |
 | pm_fast, lower of transfer and hold (loop.pm_fast_deg) | at least 45 deg | extracted cells | 61.9 | 61.0 | 69.6 | 61.7 | 51.9 |
-| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted cells | 62.3 | 60.1 | 68.7 | 63.6 | 52.8 |
-| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted cells | 1.69 | | | | |
-| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted cells | 1.71 | | | | |
+| pm_lp (loop.pm_lp_deg) | at least 45 deg | extracted cells | 62.2 | 59.9 | 68.2 | 63.5 | 52.8 |
+| offset_fast (offset.vos_fast_mv, sigma) | at most 3 mV | extracted cells | 1.92 | | | | |
+| offset_lp (offset.vos_lp_mv, sigma) | at most 3 mV | extracted cells | 1.88 | | | | |
 | idd_fast (settle_fast.idd_ua) | at most 200 uA at tt | extracted cells | 106.6 | | | | |
-| idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted cells | 20.1 | | | | |
+| idd_lp (settle_lp.idd_ua) | at most 45 uA at tt | extracted cells | 19.9 | | | | |
 | noise_fast, stretch (noise.vn_10k_nv, a .noise estimate) | at most 80 nV/rtHz | extracted cells | 56.0 | | | | |
 | idd_fast_stretch (settle_fast.idd_ua) | at most 120 uA | extracted cells | 106.6 | | | | |
-| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 3.04 | 2.25 | 2.06 | | |
-| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 0.56 | 0.27 | 3.73 | | |
+| model_fast, model against transistors on 0.1 % settling time (model.fast_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 3.20 | 2.38 | 2.55 | | |
+| model_lp (model.lp_err_pct) | at most 15 % at tt, ss_hot, ss_cold | model and extracted cells | 0.57 | 0.27 | 5.07 | | |
 
 The rows below are our own, for reset, power-down and the specification's "0.1 % in every clock
 phase" in the cases that the settle benches do not see. They come from the same run.
 
 | row (bench.figure) | limit | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| mode_step, first transfer after each mode change (integrate.mode_step_pct) | at most 0.1 % | extracted cells | 0.026 | 0.076 | 0.009 | 0.060 | 0.058 |
-| hold_step, move through the hold after +1.2 V and -1.2 V transfers (integrate.hold_step_pct) | at most 0.05 % | extracted cells | 0.010 | 0.026 | 0.007 | 0.024 | 0.038 |
-| reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted cells | 0.003 | 0.011 | 0.002 | 0.001 | 0.017 |
+| mode_step, first transfer after each mode change (integrate.mode_step_pct) | at most 0.1 % | extracted cells | 0.028 | 0.076 | 0.004 | 0.063 | 0.052 |
+| hold_step, move through the hold after +1.2 V and -1.2 V transfers (integrate.hold_step_pct) | at most 0.05 % | extracted cells | 0.007 | 0.020 | 0.007 | 0.023 | 0.034 |
+| reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted cells | 0.003 | 0.010 | 0.002 | 0.001 | 0.016 |
 | reset_settle_lp (reset_lp.settle_mv) | at most 1.2 mV | extracted cells | 0.001 | 0.007 | 0.001 | 0.006 | 0.008 |
-| reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted cells | 0.294 | 0.072 | 0.015 | 0.581 | 0.152 |
-| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted cells | 0.294 | 0.231 | 0.016 | 0.576 | 0.381 |
-| reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted cells | 0.293 | 0.231 | 0.022 | 0.578 | 0.380 |
-| reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted cells | 0.319 | | | | |
-| idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted cells | 0.0010 | 0.0042 | 0.0008 | 0.0008 | 0.0151 |
+| reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted cells | 0.289 | 0.073 | 0.017 | 0.576 | 0.154 |
+| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted cells | 0.289 | 0.232 | 0.018 | 0.571 | 0.381 |
+| reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted cells | 0.288 | 0.232 | 0.018 | 0.575 | 0.381 |
+| reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted cells | 0.329 | | | | |
+| idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted cells | 0.0009 | 0.0041 | 0.0006 | 0.0006 | 0.0150 |
 | pd_ibias_pin, ibias pin from vdd in power-down (power_down.ibias_drop_mv) | at most 100 mV | extracted cells | 11.0 | 19.1 | 14.5 | 7.2 | 12.6 |
 | wake_err_fast, first two transfers after wake-up (wake_fast.err_pct) | at most 0.25 % | extracted cells | 0.021 | 0.014 | 0.010 | 0.049 | 0.035 |
 | wake_err_lp (wake_lp.err_pct) | at most 0.25 % | extracted cells | 0.022 | 0.036 | 0.009 | 0.050 | 0.041 |
@@ -84,35 +88,35 @@ The same run printed these figures, which no row holds.
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | 0.1 % settling, fast (settle_fast.tsettle_ns) | 182 ns | 228 ns | 178 ns | 153 ns | 233 ns |
-| 0.1 % settling, low power (settle_lp.tsettle_ns) | 877 ns | 1096 ns | 844 ns | 731 ns | 911 ns |
-| next ring peak over the band, fast (settle_fast.ring_ratio) | 0.31 | 0.29 | 0.01 | 0.41 | 0.23 |
-| next ring peak over the band, low power (settle_lp.ring_ratio) | 0.06 | 0.11 | 0.30 | 0.06 | 0.69 |
-| largest fold-node move in the step, fast (settle_fast.fold_move_mv) | 130 mV | 117 mV | 134 mV | 135 mV | 113 mV |
-| largest fold-node move in the step, low power (settle_lp.fold_move_mv) | 208 mV | 205 mV | 227 mV | 205 mV | 187 mV |
-| step with vin = vref, injection and offset (integrate.inj_step_pct) | -0.022 % | -0.002 % | -0.003 % | -0.034 % | 0.009 % |
-| phase margin in transfer / hold, fast (loop) | 66.5 / 61.9 | 66.7 / 61.0 | 73.2 / 69.6 | 66.0 / 61.7 | 58.6 / 51.9 |
-| phase margin in transfer / hold, low power (loop) | 66.8 / 62.3 | 65.3 / 60.1 | 71.7 / 68.7 | 67.6 / 63.6 | 59.4 / 52.8 |
-| 0.1 % settling from switch-on, model / transistors, fast (model) | 167.6 / 172.9 ns | 207.9 / 212.7 ns | 163.6 / 167.0 ns | | |
-| 0.1 % settling from switch-on, model / transistors, low power (model) | 863.5 / 868.3 ns | 1083.3 / 1080.4 ns | 862.9 / 831.8 ns | | |
+| 0.1 % settling, low power (settle_lp.tsettle_ns) | 892 ns | 1114 ns | 875 ns | 746 ns | 914 ns |
+| next ring peak over the band, fast (settle_fast.ring_ratio) | 0.31 | 0.29 | 0.02 | 0.40 | 0.22 |
+| next ring peak over the band, low power (settle_lp.ring_ratio) | 0.06 | 0.11 | 0.35 | 0.06 | 0.68 |
+| largest fold-node move in the step, fast (settle_fast.fold_move_mv) | 135 mV | 120 mV | 139 mV | 140 mV | 116 mV |
+| largest fold-node move in the step, low power (settle_lp.fold_move_mv) | 215 mV | 211 mV | 235 mV | 212 mV | 192 mV |
+| step with vin = vref, injection and offset (integrate.inj_step_pct) | -0.022 % | -0.002 % | -0.003 % | -0.032 % | 0.010 % |
+| phase margin in transfer / hold, fast (loop) | 66.6 / 61.9 | 66.7 / 61.0 | 73.3 / 69.6 | 66.1 / 61.7 | 58.7 / 51.9 |
+| phase margin in transfer / hold, low power (loop) | 66.7 / 62.2 | 65.2 / 59.9 | 71.3 / 68.2 | 67.5 / 63.5 | 59.4 / 52.8 |
+| 0.1 % settling from switch-on, model / transistors, fast (model) | 167.6 / 173.2 ns | 207.9 / 213.0 ns | 163.5 / 167.8 ns | | |
+| 0.1 % settling from switch-on, model / transistors, low power (model) | 878.3 / 883.3 ns | 1101.7 / 1098.7 ns | 907.0 / 863.3 ns | | |
 
 The drawn ota is signed off on its own by `signoff run signoff/ota.toml` (configuration ota, kind
 analog), which ends SIGNOFF PASS: DRC in the kit's deck with no error, an LVS match, the extraction,
 and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.2 dB at tt, 113.3 / 118.5 dB at
 ss_hot, 144.4 / 105.9 dB at ff_cold, fast / low power, against at least 75 dB). Its area
-(`ota.area_um2`) is 33,309 um2. The other cells' configurations end SIGNOFF PASS (sc_network,
-nonoverlap) and SIGNOFF OPEN (bias_dist, whose area goal is open). Their rows, from the same CI run:
+(`ota.area_um2`) is 33,309 um2. The other cells' configurations (sc_network, bias_dist and
+nonoverlap) end SIGNOFF PASS as well. Their rows, from their own sign-off runs:
 
 | configuration, row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | sc_network, ratio_error, cycle gain Cs/Cint against 0.5 (cap_ratio.err_pct) | within 0.1 % | -0.010 | -0.009 | -0.009 | -0.011 | -0.011 |
 | sc_network, ratio_sigma, 30 mismatch samples (cap_ratio.err_pct, sigma) | at most 0.1 % | 0.044 | | | | |
 | bias_dist, bias_fast, worst bias current against its multiple of 5 uA (bias_currents.err_fast_pct) | at most 10 % | 3.88 | 2.12 | 2.12 | 5.58 | 2.97 |
-| bias_dist, bias_lp (bias_currents.err_lp_pct) | at most 10 % | 6.79 | 4.03 | 4.03 | 9.92 | 5.03 |
+| bias_dist, bias_lp (bias_currents.err_lp_pct) | at most 10 % | 4.96 | 2.99 | 7.07 | 7.61 | 4.66 |
 | nonoverlap, phase_gap, least non-overlap (phase_gap.gap_ns) | at least 0.3 ns | 0.90 | 1.50 | 1.12 | 0.65 | 1.12 |
 | nonoverlap, phase_lead, least lead of p1e and p2e (phase_gap.lead_ns) | at least 0.5 ns | 2.07 | 3.73 | 2.22 | 1.39 | 3.21 |
 
-The cells' areas (`CELL.area_um2`) are sc_network 5,886 um2, bias_dist 4,854 um2 and nonoverlap
-948 um2.
+The cells' areas (`CELL.area_um2`) are sc_network 5,886 um2, bias_dist 2,186 um2 and nonoverlap
+948 um2, each within the plan's budget (6,000, 2,500 and 1,500 um2).
 
 Nine planted faults are caught in the sign-off runs. In the integrator's configuration,
 `tests/faults/miller_c1_to_vss.patch` (C1 of the Miller network returned to vss instead of out, in
@@ -158,18 +162,18 @@ corners as well. There, their verdicts compare a figure with the limit and are n
 
 ```
 make sim     # the integrator at tt: integrate, settle_fast and settle_lp, with their figures
-make test    # the netlists, the layout, the LU.b measurement and the known-answer tests
+make test    # the netlists, the layout, the merged extractions, the LU.b measurement and the known-answer tests
 ```
 
 Both need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, KLayout with its
 Python module, GNU make, patch and Python 3.11 or later with NumPy and SciPy. The sign-off tool `signoff` must be
 installed as well, because the project's sign-off is `signoff run` on each configuration in
-`signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`. Only a run
-whose last line is SIGNOFF PASS is signed off. `.ci/run` starts the five runs at once and prints
-each one's log when it ends. A whole `.ci/run` on a clean clone took 42 minutes on 8 cores, over the
-30 minutes that CI aims at: the integrator's rows at five corners on the extracted cells took
-32 minutes and its five faults 10 minutes, while the cells' own runs finished within the first
-minutes.
+`signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`, and
+`make test` calls `signoff extract` for the merged extractions. Only a run whose last line is
+SIGNOFF PASS is signed off. `.ci/run` starts the five runs at once and prints each one's log when it
+ends. The integrator's run is the longest: on 8 cores `signoff run signoff/sc_integrator.toml`
+took 17 minutes, 14 for its rows at five corners and 4 for its five faults, against 32 and 10
+before the extractions were merged. The cells' own runs finish within the first minutes.
 `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
 `make model-plots` (about 5 minutes).
 `make crossings` takes about 20 minutes on 2 cores. `make mismatch` runs 600 samples at about
@@ -251,10 +255,14 @@ of the extraction 0.011 % below 0.5 at worst (ff_cold).
 
 ![drawn bias_dist](doc/bias_dist_layout.png)
 
-`layout/bias_dist.py` interdigitates each mirror's diode with its outputs. The vbn mirror (M1, M2,
-M3 at 1:5:30, with M5, M7, M16 and M29) is six rows of 4/6 units, in three pairs that face one band
-of gate buses and share their taps, with the small outputs in the middle pair. The vbp mirror (M6,
-M9, M11) and the vbpx copy (M30) share one row, and every mirror row ends in dummies.
+`layout/bias_dist.py` interdigitates each mirror's diode with its outputs. The diode's five 4/6
+units (M2) are spread over two rows among M1 and the outputs M5, M7, M16 and M29, and units that
+meet on a source stripe share it. M3, which joins the diode in low power, is 72.9/3 um: only its
+ratio to M2 sets the low-power currents, so it needs no 6 um units. Fourteen of its fingers form
+one chain in a row of their own and four stand beside the mirror's units. The long M10 and M19 with
+their switches and pulls fill one NMOS row, the four NMOS rows sit in two pairs that share their
+taps, and the vbp mirror (M6, M9, M11), the vbpx copy (M30) and the long vbpc devices share the
+PMOS row on top. Every mirror row ends in dummies.
 
 ![drawn nonoverlap](doc/nonoverlap_layout.png)
 
@@ -378,12 +386,9 @@ and no OpenROAD flow.
 
 ## Not met or not built
 
-Every row of the specification is built and met, and so is every row of our own. CI takes
-42 minutes on 8 cores, over its aim of 30.
-`signoff/pending`, which CI prints, keeps two items. wide_line_rules is our own: the kit deck's
+Every row of the specification is built and met, and so is every row of our own.
+`signoff/pending`, which CI prints, keeps one item of our own, wide_line_rules: the kit deck's
 wide-line spacing rules run in signoff's DRC as written, with no check of ours beside them.
-bias_dist:goals:bias_dist.area_um2 is the plan's area budget of bias_dist (4,854 against
-2,500 um2), so `signoff/bias_dist.toml` ends SIGNOFF OPEN.
 
 Every cell is drawn, but the integrator is not one macro yet. The four cells are joined in
 `spice/sc_integrator.spice` with estimated strap loads, the ota keeps its first drawing of
@@ -401,7 +406,8 @@ The known-answer tests hold listed misses, which do not fail CI:
   1.1 us apart and the paper's figure falls between them.
 
 Margins to watch: the fast-mode phase margin at ff_hot is 51.9 degrees on the extraction against the
-sweep's 50, and the low-power ring at ff_hot is 0.69 of the band, where the 70 % rule does not apply. bias_dist's low-power current row reads 9.92 % at ff_cold against its own limit of 10 %.
+sweep's 50, and the low-power ring at ff_hot is 0.68 of the band, where the 70 % rule does not
+apply.
 
 ## Files
 
@@ -410,7 +416,7 @@ sweep's 50, and the low-power ring at ff_hot is 0.69 of the band, where the 70 %
 | `xschem/` | leaf schematics and symbols, and the script that writes the op amp's three leaves |
 | `spice/` | the ota, the switch network, the estimated straps between the cells and the top level |
 | `benches/` | the ngspice decks of every row, the Cc sweep, the crossings' configuration and the script that records the crossing and mismatch runs |
-| `layout/` | one layout script for each drawn cell, the picture script and the LU.b measurement |
+| `layout/` | one layout script for each drawn cell, the picture script, the LU.b measurement and the finger merge of the extractions |
 | `signoff/` | the integrator's configuration, one for each drawn cell, the specification's limits (a copy of the locked file) and the pending list |
 | `model/` | the settling and noise model, the model bench and its extractions |
 | `tests/` | known-answer tests of the benches' measurements, of the model and of the scripts, their circuits in `tests/cases/`, and the planted faults in `tests/faults/` |
