@@ -47,7 +47,7 @@ Cload_low out_low 0 2p
 .control
 set num_threads=1
 save v(vdd) v(out_high) v(xhigh.vg) v(out_low) v(xlow.vg)
-tran 10n 16u 0 10n
+tran 4n 16u 0 4n
 
 * start levels
 meas tran vsup find v(vdd) at=3.99u

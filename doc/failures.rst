@@ -600,3 +600,12 @@ With every cell extracted, reset_mode stopped at ff_cold on "timestep too small"
 ``ibias_up`` (14 us and 18 us in two runs) with a largest step of 10 ns. A 1 pF capacitor on the
 bench's ibias pins made it stop earlier (4 us). With 4 ns, as in the low-power wake deck, it runs
 (0.58 mV at ff_cold).
+
+Time step of the low-power reset deck with the smaller M3
+---------------------------------------------------------
+
+With M3 at 72.9/3 um and the smaller drawing of bias_dist, reset_lp stopped at ff_cold on
+"timestep too small" at node ``ibias``, on the first clock edge at 4 us, with a largest step of
+10 ns. The same deck ran with the earlier bias_dist. With 4 ns, as in the mode-release and
+low-power wake decks, it runs at all five corners, and reset_err_lp reads 0.575 mV at ff_cold
+against 0.576 mV with the earlier cell.
