@@ -10,7 +10,10 @@ LEAVES := bias_dist fc_stage ab_output miller_net tgate nonoverlap
 OTA_LEAVES := fc_stage ab_output miller_net
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/ota.spice build/netlist/sc_network.spice
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules to one fixed name in TMPDIR and deletes
+# them after loading, so two KLayout runs at once (parallel make, sign-off fault builds) each get a
+# folder of their own.
+KLAYOUT = TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
 export PDK_ROOT PDK
 
@@ -51,6 +54,7 @@ DRAWN := ota sc_network bias_dist nonoverlap
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
+	@mkdir -p build/tmp/$(@F)
 	$(KLAYOUT) -r $<
 
 # Magic's extraction of each drawn cell, with its parallel fingers merged, is what the
@@ -65,6 +69,7 @@ build/reduced/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml layo
 picture: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds layout/picture.py
+	@mkdir -p build/tmp/$(@F)
 	CELL=$* $(KLAYOUT) -r layout/picture.py
 
 sim: netlist

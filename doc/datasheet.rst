@@ -271,8 +271,8 @@ The rows of our own for reset, power-down and every clock phase come from the sa
    * - charge left on Cint after the release, fast / low power (reset_*.err_mv)
      - 2 mV
      - 0.017 / 0.018
-     - 0.289 / 0.289
-     - 0.576 / 0.571
+     - 0.289 / 0.288
+     - 0.576 / 0.572
      - five, extracted cells
    * - the same, release asked on a mode-change edge (reset_mode.err_mv)
      - 2 mV

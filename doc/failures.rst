@@ -611,3 +611,23 @@ mode, and out was still moving when the bench took its reference level at 2.49 u
 read 1.5 mV short although its end value was within 0.2 mV of 1.8 V. The mode latch's slave now
 starts from ``.ic`` in the state of the mode pin, as in every other bench, and the worst error
 reads 0.036 % at tt and 0.031 % at ss_cold (``signoff sim``, configuration sc_integrator).
+
+Time step of the low-power reset deck with the smaller M3
+---------------------------------------------------------
+
+With M3 at 72.9/3 um and the smaller drawing of bias_dist, reset_lp stopped at ff_cold on
+"timestep too small" at node ``ibias``, on the first clock edge at 4 us, with a largest step of
+10 ns. The same deck ran with the earlier bias_dist. With 4 ns, as in the mode-release and
+low-power wake decks, it runs at all five corners, and reset_err_lp reads 0.575 mV at ff_cold
+against 0.576 mV with the earlier cell. These runs simulated each finger of the extraction. The
+merged extraction that the sign-off simulates had run the deck at ff_cold with 10 ns (0.571 mV),
+and the deck keeps 4 ns there too.
+
+Concurrent KLayout runs in the fault builds
+-------------------------------------------
+
+In the first CI run on the merged extractions, the build of the miller_c1_to_vss fault stopped in
+the kit's PCell library with "No such file or directory: /tmp/via_stack_code_pre.py". The library
+writes each preprocessed PCell module to one fixed name in the temporary folder and deletes it once
+loaded, and the three fault builds ran KLayout at the same moment. Every KLayout run of the
+Makefile now has a temporary folder of its own under ``build/tmp``.

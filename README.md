@@ -72,7 +72,7 @@ phase" in the cases that the settle benches do not see. They come from the same 
 | reset_settle_fast, out after one period of reset against vg before it (reset_fast.settle_mv) | at most 1.2 mV | extracted cells | 0.003 | 0.010 | 0.002 | 0.001 | 0.016 |
 | reset_settle_lp (reset_lp.settle_mv) | at most 1.2 mV | extracted cells | 0.001 | 0.007 | 0.001 | 0.006 | 0.008 |
 | reset_err_fast, out - vg after the release (reset_fast.err_mv) | at most 2 mV | extracted cells | 0.289 | 0.073 | 0.017 | 0.576 | 0.154 |
-| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted cells | 0.289 | 0.232 | 0.018 | 0.571 | 0.381 |
+| reset_err_lp (reset_lp.err_mv) | at most 2 mV | extracted cells | 0.288 | 0.232 | 0.018 | 0.572 | 0.381 |
 | reset_err_mode, release asked on a mode-change edge, both ways (reset_mode.err_mv) | at most 2 mV | extracted cells | 0.288 | 0.232 | 0.018 | 0.575 | 0.381 |
 | reset_err_samples, 30 mismatch samples (reset_sample.err_mv), largest | at most 2 mV each | extracted cells | 0.329 | | | | |
 | idd_pd_tt, idd_pd, supply current in power-down, clock running (power_down.idd_pd_ua) | at most 0.1 uA at tt, 1 uA elsewhere | extracted cells | 0.0009 | 0.0041 | 0.0006 | 0.0006 | 0.0150 |
@@ -171,9 +171,10 @@ installed as well, because the project's sign-off is `signoff run` on each confi
 `signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`, and
 `make test` calls `signoff extract` for the merged extractions. Only a run whose last line is
 SIGNOFF PASS is signed off. `.ci/run` starts the five runs at once and prints each one's log when it
-ends. The integrator's run is the longest: on 8 cores `signoff run signoff/sc_integrator.toml`
-took 17 minutes, 14 for its rows at five corners and 4 for its five faults, against 32 and 10
-before the extractions were merged. The cells' own runs finish within the first minutes.
+ends. A whole `.ci/run` on a clean clone takes about 14 minutes on 8 cores. The integrator's run
+is the longest, with about 10 minutes for its rows at five corners and 4 for its five faults,
+against 32 and 10 before the extractions were merged. The cells' own runs finish within the first
+minutes.
 `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
 `make model-plots` (about 5 minutes).
 `make crossings` takes about 20 minutes on 2 cores. `make mismatch` runs 600 samples at about
@@ -230,7 +231,7 @@ row far below. The script stops if two trunks in one column come within 2 um.
 The kit's LU.b check flags an N+ transistor only where it touches no 20 um zone around a tie, so
 `layout/lu_b.py` measures the rule as written: the largest distance from any point of N+ Activ in
 PWell to the nearest pSD-PWell tie, with the kit deck's derivations of both. Against 20 um the ota
-reads 10.9 um, sc_network 2.1 um, bias_dist 5.8 um and nonoverlap 1.1 um, and `make test` fails on a
+reads 10.9 um, sc_network 2.1 um, bias_dist 4.7 um and nonoverlap 1.1 um, and `make test` fails on a
 violation in any drawn cell. The wide-line spacing rules (M1.e, M1.f,
 Mn.e, Mn.f, TM2.bR) run in the kit's deck as written, so the project has no check of its own for
 them. That stands under its own key, wide_line_rules, in `signoff/pending`.
