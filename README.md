@@ -171,9 +171,9 @@ installed as well, because the project's sign-off is `signoff run` on each confi
 `signoff/`, which `.ci/run` calls after `make test` before it prints `signoff/pending`, and
 `make test` calls `signoff extract` for the merged extractions. Only a run whose last line is
 SIGNOFF PASS is signed off. `.ci/run` starts the five runs at once and prints each one's log when it
-ends. A whole `.ci/run` on a clean clone takes about 14 minutes on 8 cores. The integrator's run
-is the longest, with about 10 minutes for its rows at five corners and 4 for its five faults,
-against 32 and 10 before the extractions were merged. The cells' own runs finish within the first
+ends. A whole `.ci/run` on a clean clone took 18 minutes on 8 cores. The integrator's run is the
+longest, with 12 minutes for its rows at five corners and 5 for its five faults, against 32 and 10
+before the extractions were merged. The cells' own runs finish within the first
 minutes.
 `make sweep-cc` repeats the Cc sweep (about 30 minutes with 6 workers) and needs matplotlib, as does
 `make model-plots` (about 5 minutes).
