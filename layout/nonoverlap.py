@@ -54,8 +54,8 @@ def inverter(name, a, z, wn=0.3, wp=0.6):
     return Gate(name, ['vss', a, z], ['vdd', a, z], wn, wp)
 
 
-def delay(name, a, z):
-    return Gate(name, ['vss', a, z], ['vdd', a, z], 0.3, 0.6, 1.5, 1.5)
+def delay(name, a, z, wn=0.3, wp=0.6):
+    return Gate(name, ['vss', a, z], ['vdd', a, z], wn, wp, 1.5, 1.5)
 
 
 def tgate(name, a, b, on, onb):
@@ -108,7 +108,7 @@ ROWS = [
     [nor2('CKG', 'off', 'clk', 'clkb', 0.3, 0.6), inverter('CK', 'clkb', 'ck'),
      nor3('NOR1', 'off', 'clkb', 'p2', 'a1', 0.3, 1.8),
      # D11 is three times wider than the other delays, because a1b also clocks every latch
-     Gate('D11', ['vss', 'a1', 'a1b'], ['vdd', 'a1', 'a1b'], 0.9, 1.8, 1.5, 1.5), delay('D12', 'a1b', 'a1_2'), delay('D13', 'a1_2', 'a1_3'),
+     delay('D11', 'a1', 'a1b', 0.9, 1.8), delay('D12', 'a1b', 'a1_2'), delay('D13', 'a1_2', 'a1_3'),
      delay('D14', 'a1_3', 'a1d'),
      inverter('B1', 'a1d', 'p1b', 0.6, 1.5), inverter('T1', 'p1b', 'p1', 0.6, 1.5),
      inverter('NE1', 'a1', 'p1eb', 0.6, 1.5), inverter('E1', 'p1eb', 'p1e', 0.6, 1.5)],
