@@ -194,9 +194,8 @@ committed one, so check the committed file out again afterwards.
 `make` netlists the six leaf cells from `xschem/` into `build/netlist/`, joins the three op amp
 leaves and `spice/ota.spice` into `build/netlist/ota.spice` and tgate with `spice/sc_network.spice`
 into `build/netlist/sc_network.spice` (the schematics that LVS reads), and draws the four cells into
-`build/gds/`. bias_dist, nonoverlap and tgate are drawn by hand in xschem. The op amp's three leaves
-are still written by `xschem/op_amp.py` from its device tables. The levels above the leaves
-(`spice/`) are hand-written. `make picture` renders `doc/CELL_layout.png` from each GDS.
+`build/gds/`. Every leaf is drawn by hand in xschem, and the levels above the leaves (`spice/`) are
+hand-written. `make picture` renders `doc/CELL_layout.png` from each GDS.
 
 ## Layout
 
@@ -392,9 +391,8 @@ Every row of the specification is built and met, and so is every row of our own.
 wide-line spacing rules run in signoff's DRC as written, with no check of ours beside them.
 
 Every cell is drawn, but the integrator is not one macro yet. The four cells are joined in
-`spice/sc_integrator.spice` with estimated strap loads, the ota keeps its first drawing of
-33,309 um2 against a budget of 15,000 um2, and the op amp's three leaves are still written by
-`xschem/op_amp.py`.
+`spice/sc_integrator.spice` with estimated strap loads, and the ota keeps its first drawing of
+33,309 um2 against a budget of 15,000 um2.
 
 The known-answer tests hold listed misses, which do not fail CI:
 
@@ -414,7 +412,7 @@ apply.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols, and the script that writes the op amp's three leaves |
+| `xschem/` | leaf schematics and symbols |
 | `spice/` | the ota, the switch network, the estimated straps between the cells and the top level |
 | `benches/` | the ngspice decks of every row, the Cc sweep, the crossings' configuration and the script that records the crossing and mismatch runs |
 | `layout/` | one layout script for each drawn cell, the picture script, the LU.b measurement and the finger merge of the extractions |
