@@ -145,6 +145,7 @@ for x in (X_CS_BOT, X_CS_TOP):
 Y_JOIN = {'p2e': 0.6, 'p2eb': 1.2}   # phase lines used by two switches, joined at the bottom
 Y_TAP = 1.8
 Y_OUT = -1.0      # Metal4: out below the array, away from vg's track
+Y_EDGE = Y_OUT - 0.2
 Y_ACT = 4.6
 TRACK = {'A': Y_ACT - 0.6, 'B': Y_ACT - 1.3, 'C': Y_ACT + 1.45}
 Y_NTAP = 7.4
@@ -270,7 +271,7 @@ for name, kind, offset, net, origin, way in COLUMNS:
     if way == 'low':
         column('m3', xc, Y_OUT, y0)
     if way == 'down':
-        column('m3', xc, 0.0, y0)
+        column('m3', xc, Y_EDGE + 0.15, y0)
         if net in Y_JOIN:
             via('via2', xc, Y_JOIN[net])
     column_x.setdefault(net, []).append(xc)
@@ -338,14 +339,48 @@ for x in X_DUMMY:
     stack(x, Y_TAP + 0.5, 1, 4)
 
 
-# pins
+# vg, out and vcm up to the top edge, towards the op amp
+
+# vg from Cint1's top plate through the gap before Cs
+X_VG_UP = CAP_X[1] + UNIT + 1.9
+Y_VG_UP = Y_CAP + UNIT - 1.5
+box('tm1', CAP_X[1] + UNIT - 1.5, Y_VG_UP - 0.82, X_VG_UP + 0.82, Y_VG_UP + 0.82)
+pad('topvia1', X_VG_UP, Y_VG_UP, 0.21)
+pad('m5', X_VG_UP, Y_VG_UP, 0.31)
+via('via4', X_VG_UP, Y_VG_UP)
+
+# out from a tab on top of Cint2's bottom plate
+Y_PLATE_TOP = Y_CAP + UNIT + PLATE
+Y_TOP = Y_PLATE_TOP + 0.4
+x_out_up = X_CINT[1][1]
+box('m5', x_out_up - 0.5, Y_PLATE_TOP - 0.1, x_out_up + 0.5, Y_TOP - 0.055)
+via('via4', x_out_up, Y_TOP - 0.2)
+
+# vcm on Metal4 from its column, under Cint1
+x_vcm = column_x['vcm'][0]
+via('via3', x_vcm, Y_ACT - 2.1)
+for x, y in ((X_VG_UP, Y_VG_UP), (x_out_up, Y_TOP - 0.2), (x_vcm, Y_ACT - 2.1)):
+    box('m4', x - 0.15, y, x + 0.15, Y_TOP)
+
+# vdd, vss and vbpx out at the right edge, towards bias_dist
+X_RIGHT = WIDTH - 0.5
+box('m1', X_ARRAY_END - 0.5, Y_NTAP + 0.2, WIDTH, Y_NTAP + 0.8)
+stack(X_RIGHT, Y_NTAP + 0.5, 1, 3)
+for net, x, y in (('vdd', X_RIGHT, Y_NTAP + 0.5), ('vss', X_DUMMY[1], Y_TAP + 0.5),
+                  ('vbpx', X_COMP + 5.3, Y_COMP + 2.0)):
+    box('m3', x, y - 0.15, WIDTH, y + 0.15)
+via('via3', X_COMP + 5.3, Y_COMP + 2.0)
+
+
+# pins, each at the cell's edge
 for net in PINS_BELOW:
-    pin('m3', net, column_x[net][0], 0.15)
-pin('m4', 'vg', x_vg, Y_VG)
-pin('m4', 'out', x_out, Y_OUT)
-pin('m4', 'vbpx', X_COMP + 5.3, Y_COMP + 2.0)
-pin('m1', 'vss', WIDTH / 2, Y_TAP + 0.5)
-pin('m1', 'vdd', first_x, Y_NTAP + 0.5)
+    pin('m3', net, column_x[net][0], Y_EDGE + 0.15)
+pin('m4', 'vg', X_VG_UP, Y_TOP - 0.15)
+pin('m4', 'out', x_out_up, Y_TOP - 0.15)
+pin('m4', 'vcm', x_vcm, Y_TOP - 0.15)
+pin('m3', 'vdd', WIDTH - 0.15, Y_NTAP + 0.5)
+pin('m3', 'vss', WIDTH - 0.15, Y_TAP + 0.5)
+pin('m3', 'vbpx', WIDTH - 0.15, Y_COMP + 2.0)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
