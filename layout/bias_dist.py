@@ -331,16 +331,22 @@ y = pmos_row(y, PMOS, {'vbnc': 0.3, 'vabn': 0.95, 'vbp': 1.6, 'vbpx': 2.25, 'vbp
 
 PORTS = ['vdd', 'vss', 'ibias', 'modeq', 'modeqb', 'off', 'offb', 'vbp', 'vbpc', 'vbn', 'vbnc', 'vabp',
          'vabn', 'vbpx']
+# every port's trunk runs on to an edge, ibias to the bottom and the rest to the top
+Y_BOTTOM, Y_TOP = top.dbbox().bottom, top.dbbox().top
 for net, ys in TRUNK_Y.items():
     if not ys:
         raise RuntimeError(f'trunk {net} has no connection')
     x = TRUNK_X[net]
     half = 0.5 if net in WIDE else 0.2
-    box('m3', x - half, min(ys) - 0.2, x + half, max(ys) + 0.2)
+    low, high = min(ys) - 0.2, max(ys) + 0.2
     if net in PORTS:
-        yl = max(ys)
+        if net == 'ibias':
+            low, yl = Y_BOTTOM, Y_BOTTOM + 0.2
+        else:
+            high, yl = Y_TOP, Y_TOP - 0.2
         box('m3pin', x - half, yl - 0.2, x + half, yl + 0.2)
         top.shapes(LAYER['m3pin']).insert(pya.DText(net, pya.DTrans(x, yl)))
+    box('m3', x - half, low, x + half, high)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
