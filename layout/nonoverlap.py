@@ -143,11 +143,14 @@ ROWS = [
 # ports leave on a track of the named row, the phases on the right and the inputs on the left
 PORTS = {'pd': ('left', 5), 'clk': ('left', 0), 'mode': ('left', 1), 'rst': ('left', 2),
          'p1': ('right', 0), 'p1b': ('right', 0), 'p1e': ('right', 0), 'p1eb': ('right', 0),
-         'p2': ('right', 1), 'p2b': ('right', 1), 'p2e': ('right', 1), 'p2eb': ('right', 1)}
+         'p2': ('right', 1), 'p2b': ('right', 1), 'p2e': ('right', 1), 'p2eb': ('right', 1),
+         'sr': ('right', 3), 'srb': ('right', 3)}
 
-# labelled on a track of the named row: the other ports and the nets that benches set or probe
-LABELS = {'off': 5, 'offb': 5, 'modeq': 2, 'modeqb': 2, 'sr': 3, 'srb': 3,
-          'rq': 3, 'sl': 2, 'ws1': 3, 'ws2': 4, 'ws3': 4, 'ws4': 5}
+# ports that leave at the top edge, on their columns through the top row
+TOP_PORTS = ('modeqb', 'modeq', 'off', 'offb')
+
+# labelled on a track of the named row: the nets that benches set or probe
+LABELS = {'rq': 3, 'sl': 2, 'ws1': 3, 'ws2': 4, 'ws3': 4, 'ws4': 5}
 
 
 # row geometry, from the vss tap line of a row drawn upright
@@ -371,6 +374,7 @@ for index, (placed, tracks) in enumerate(zip(PLACED, TRACKS)):
     ROW.append(Row(index, *placed, tracks, y0))
     y0 = snap(y0 + ROW[-1].height)
 Y_TOP = y0
+Y_EDGE = Y_TOP + 0.45
 
 
 def tracks_of(row, pin):
@@ -495,6 +499,10 @@ for net, x, rows in COLUMNS:
             levels.append(row.y(row.track_y[t]))
             pad('via2', x, levels[-1], 0.095)
     bottom, upper = min(levels) - 0.15, max(levels) + 0.15
+    if net in TOP_PORTS and len(ROW) - 1 in rows:
+        upper = Y_EDGE
+        box('m3pin', x - 0.1, Y_EDGE - 0.2, x + 0.1, Y_EDGE)
+        top.shapes(LAYER['m3pin']).insert(pya.DText(net, pya.DTrans(snap(x), snap(Y_EDGE - 0.1))))
     box('m3', x - 0.1, bottom, x + 0.1, upper)
     for other_x, other_bottom, other_upper, other in drawn:
         if abs(other_x - x) < 0.41 and bottom < other_upper + 0.21 and other_bottom < upper + 0.21:
@@ -562,12 +570,12 @@ for line in range(len(ROW) + 1):
     straps[supply].append(level)
 for supply, x in (('vss', X_VSS), ('vdd', X_VDD)):
     levels = straps[supply]
-    box('m3', x - 0.19, min(levels) - 0.2, x + 0.19, max(levels) + 0.2)
-    box('m3pin', x - 0.19, max(levels) - 0.2, x + 0.19, max(levels) + 0.2)
-    top.shapes(LAYER['m3pin']).insert(pya.DText(supply, pya.DTrans(x, max(levels))))
+    box('m3', x - 0.19, min(levels) - 0.2, x + 0.19, Y_EDGE)
+    box('m3pin', x - 0.19, Y_EDGE - 0.4, x + 0.19, Y_EDGE)
+    top.shapes(LAYER['m3pin']).insert(pya.DText(supply, pya.DTrans(x, snap(Y_EDGE - 0.2))))
 
 # one ThickGateOx over the whole cell, 0.3 um past the outer tap lines
-box('tgo', EDGE_LEFT, -0.45, EDGE_RIGHT, Y_TOP + 0.45)
+box('tgo', EDGE_LEFT, -0.45, EDGE_RIGHT, Y_EDGE)
 
 
 # labels on Metal2
