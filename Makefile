@@ -8,7 +8,8 @@ PYTHON ?= python3
 
 LEAVES := bias_dist fc_stage ab_output miller_net tgate nonoverlap
 OTA_LEAVES := fc_stage ab_output miller_net
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/ota.spice build/netlist/sc_network.spice
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/ota.spice build/netlist/sc_network.spice \
+	build/netlist/sc_integrator.spice
 
 # The kit's PCell library writes its preprocessed modules to one fixed name in TMPDIR and deletes
 # them after loading, so two KLayout runs at once (parallel make, sign-off fault builds) each get a
@@ -42,6 +43,14 @@ build/netlist/ota.spice: $(OTA_LEAVES:%=build/netlist/%.spice) spice/ota.spice
 build/netlist/sc_network.spice: build/netlist/tgate.spice spice/sc_network.spice
 	$(RESTORE) $^ > $@
 
+# The macro's LVS schematic is the top level over the cells' netlists, less its xwires line. The
+# estimated straps of sc_wires stand in for wiring that the macro now draws and Magic extracts, so
+# they would be counted twice, and as ideal capacitors LVS would refuse them. The benches of
+# signoff/sc_integrator.toml still include the top level as written.
+build/netlist/sc_integrator.spice: build/netlist/ota.spice build/netlist/sc_network.spice \
+		build/netlist/bias_dist.spice build/netlist/nonoverlap.spice spice/sc_integrator.spice
+	$(RESTORE) $^ | sed -e '/^xwires /d' > $@
+
 # bias_dist with its .subckt lines back, for the benches of signoff/ota.toml,
 # where it is not a cell
 build/bench/%.spice: build/netlist/%.spice
@@ -51,11 +60,22 @@ build/bench/%.spice: build/netlist/%.spice
 # drawn cells, one script each
 DRAWN := ota sc_network bias_dist nonoverlap
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/sc_integrator.gds build/lef/sc_integrator.lef
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/tmp/$(@F)
 	$(KLAYOUT) -r $<
+
+# the macro reads the cells' GDS for their pins
+build/gds/sc_integrator.gds: $(DRAWN:%=build/gds/%.gds)
+
+# LEF abstract of the macro, written by Magic from its GDS
+build/lef/sc_integrator.lef: build/gds/sc_integrator.gds layout/sc_integrator_lef.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+		layout/sc_integrator_lef.tcl > build/lef/sc_integrator.log 2>&1 || \
+		{ tail build/lef/sc_integrator.log; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no LEF of sc_integrator"; exit 1; }
 
 # Magic's extraction of each drawn cell, with its parallel fingers merged, is what the
 # integrator's benches simulate
@@ -66,7 +86,7 @@ build/reduced/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml layo
 	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice $@
 
 # committed pictures of the drawn cells
-picture: $(DRAWN:%=doc/%_layout.png)
+picture: $(DRAWN:%=doc/%_layout.png) doc/sc_integrator_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/picture.py
 	@mkdir -p build/tmp/$(@F)
