@@ -124,8 +124,10 @@ strip_top = max(y + SIZE[name].height() for name, (x, y) in ORIGIN.items())
 Y_STRAP, row_bottom = levels(STRAPS, strip_top, 1)
 
 # the op amp's pins start right of nonoverlap, whose mode and power-down lines rise to the top tracks
-first_pin = min(pin.left for port, metal, pin in edge_pins(CELL['ota'])
-                if edge_of(pin, SIZE['ota']) == 'bottom') - SIZE['ota'].left
+ota_pins = [pin.left for port, metal, pin in edge_pins(CELL['ota']) if edge_of(pin, SIZE['ota']) == 'bottom']
+if not ota_pins:
+    raise RuntimeError('build/gds/ota.gds has no pins on its bottom edge')
+first_pin = min(ota_pins) - SIZE['ota'].left
 ORIGIN['ota'] = (max(0.0, SIZE['nonoverlap'].width() + MARGIN - first_pin), row_bottom)
 MIRROR = {'bias_dist': pya.DTrans.M0}
 
