@@ -138,8 +138,8 @@ Every row is held at five corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_c
 capacitor corners on the ss and ff corners. The figures come from one run of
 ``signoff run signoff/sc_integrator.toml``, in which every cell (ota, sc_network, bias_dist and
 nonoverlap) is simulated from its drawn layout, extracted with capacitance and with parallel fingers
-merged into one device, and the straps between the cells are estimated loads until the macro is
-drawn. A merged device draws its width and length errors once, as a multi-finger device of a
+merged into one device, and the straps between the cells are estimated loads, not those of the
+drawn macro. A merged device draws its width and length errors once, as a multi-finger device of a
 schematic does, which sets the offset sigma below. Min and max are over the corners that the
 row names, and typ is tt.
 
@@ -471,7 +471,7 @@ integrate bench's step error.
      - value
    * - systematic gain error, extracted array, tt / ss_hot / ff_cold
      - within 0.1 %
-     - -0.010 % / -0.009 % / -0.011 %
+     - -0.018 % / -0.017 % / -0.020 %
    * - sigma over 30 fixed-seed mismatch samples, tt
      - at most 0.1 %
      - 0.044 %
@@ -482,7 +482,9 @@ Area
 ----
 
 Every block is drawn, and each one's area is the ``area_um2`` figure of its own configuration
-(``signoff run signoff/CELL.toml``). The macro that joins them is not drawn yet.
+(``signoff run signoff/CELL.toml``). The macro that joins them (``layout/sc_integrator.py``) is
+drawn too. It is over its budget of 30,000 um2, and would still be with an ota of 150 x 100 um
+(33,093 um2).
 
 .. list-table::
    :header-rows: 1
@@ -494,7 +496,7 @@ Every block is drawn, and each one's area is the ``area_um2`` figure of its own 
      - 33,309
      - 15,000
    * - sc_network
-     - 5,886
+     - 5,944
      - 6,000
    * - bias_dist
      - 2,186

@@ -31,8 +31,8 @@ while the pair slews, and the sinks and top sources have long channels for offse
 Every figure below comes from one run of `signoff run signoff/sc_integrator.toml` (configuration
 sc_integrator, kind models) at the five corners of the limits. Every cell (ota, sc_network,
 bias_dist and nonoverlap) is simulated from its drawn layout, extracted by Magic through signoff with
-capacitance only, and the straps between the cells are the estimated loads of `spice/sc_wires.spice`
-until the macro is drawn. `make reduced` merges the parallel fingers of each extraction into one
+capacitance only, and the straps between the cells are the estimated loads of `spice/sc_wires.spice`,
+not those of the drawn macro. `make reduced` merges the parallel fingers of each extraction into one
 device with `m` (`layout/merge_parallel.py`), only where the four nets and every size and junction
 agree, so the circuit is the same and the benches run in about half the time. The bench that makes
 each figure is named in the first column. Offset is the sigma of 30 fixed-seed mismatch samples at
@@ -108,17 +108,17 @@ nonoverlap) end SIGNOFF PASS as well. Their rows, from their own sign-off runs:
 
 | configuration, row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sc_network, ratio_error, cycle gain Cs/Cint against 0.5 (cap_ratio.err_pct) | within 0.1 % | -0.010 | -0.009 | -0.009 | -0.011 | -0.011 |
+| sc_network, ratio_error, cycle gain Cs/Cint against 0.5 (cap_ratio.err_pct) | within 0.1 % | -0.018 | -0.017 | -0.017 | -0.020 | -0.020 |
 | sc_network, ratio_sigma, 30 mismatch samples (cap_ratio.err_pct, sigma) | at most 0.1 % | 0.044 | | | | |
 | bias_dist, bias_fast, worst bias current against its multiple of 5 uA (bias_currents.err_fast_pct) | at most 10 % | 3.88 | 2.12 | 2.12 | 5.58 | 2.97 |
 | bias_dist, bias_lp (bias_currents.err_lp_pct) | at most 10 % | 4.96 | 2.99 | 7.07 | 7.61 | 4.66 |
 | nonoverlap, phase_gap, least non-overlap (phase_gap.gap_ns) | at least 0.3 ns | 0.90 | 1.50 | 1.12 | 0.65 | 1.12 |
 | nonoverlap, phase_lead, least lead of p1e and p2e (phase_gap.lead_ns) | at least 0.5 ns | 2.07 | 3.73 | 2.22 | 1.39 | 3.21 |
 
-The cells' areas (`CELL.area_um2`) are sc_network 5,886 um2, bias_dist 2,186 um2 and nonoverlap
+The cells' areas (`CELL.area_um2`) are sc_network 5,944 um2, bias_dist 2,186 um2 and nonoverlap
 948 um2, each within the plan's budget (6,000, 2,500 and 1,500 um2).
 
-Nine planted faults are caught in the sign-off runs. In the integrator's configuration,
+Ten planted faults are caught in the sign-off runs. In the integrator's configuration,
 `tests/faults/miller_c1_to_vss.patch` (C1 of the Miller network returned to vss instead of out, in
 the schematic and in the drawing) fails row pm_lp. `tests/faults/sinks_low.patch` (the folding sinks
 at 1.2 times the tail, 24 units instead of 32, in the schematic and in the drawing) fails row
@@ -133,7 +133,9 @@ common-centroid row drawn as the other device) fails lvs:ota, `tests/faults/cint
 (vg's TopMetal1 line stopping short of the first Cint unit) fails lvs:sc_network,
 `tests/faults/vbpc_unit_to_vbpx.patch` (one vbpc unit of the vbn mirror drawn as a vbpx unit) fails
 lvs:bias_dist, and `tests/faults/nonoverlap_no_lead.patch` (the early phase-2 buffer fed from p2
-instead of a2, on the sheet and in the layout, so that p2e lags p2) fails row phase_lead.
+instead of a2, on the sheet and in the layout, so that p2e lags p2) fails row phase_lead. The
+macro's configuration holds `tests/faults/macro_phase_swap.patch` (the straps of p1e and p2e
+swapped at nonoverlap's edge), which fails lvs:sc_integrator.
 
 ### Outside CI
 
@@ -252,7 +254,7 @@ never run side by side. Sr takes out on a track above its active for the same re
 finger held off across Cs (Sr's twin, between S3 and S2) puts the same kind of source-drain fringe
 on Cs's side that Sr puts across Cint, and a short Metal3 spur of p2e over vg's track trims the
 clock feedthrough of S4's opening (`doc/failures.rst`). The cap_ratio bench reads the cycle's Cs/Cint
-of the extraction 0.011 % below 0.5 at worst (ff_cold).
+of the extraction 0.020 % below 0.5 at worst (ff_cold).
 
 ![drawn bias_dist](doc/bias_dist_layout.png)
 
@@ -279,6 +281,48 @@ the plan's budget and one row on the block alone: Cs/Cint from an AC run of the 
 its sigma over 30 mismatch samples, each bias current against its multiple of the 5 uA reference
 in each mode, and the least non-overlap gap and the least lead of the early phases at every
 corner.
+
+### The macro
+
+![drawn sc_integrator](doc/sc_integrator_layout.png)
+
+`layout/sc_integrator.py` reads the four cells' GDS and places them as one macro, sc_integrator.
+nonoverlap and sc_network stand side by side in a strip at the bottom, and the op amp and bias_dist
+share a row above it. bias_dist is placed upside down, so that its outputs face down like the op
+amp's pins. The nets between the cells run on straight straps in two channels, Metal3 vertically
+and Metal4 horizontally, and no router is used.
+
+| channel | where | tracks, from the strip outwards |
+|---|---|---|
+| phase | under the strip | p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb, sr, srb |
+| strap | between the strip and the row above | vss, vg, vcm, vdd, out, vbpx, vbn, vbnc, vbp, vbpc, vabn, vabp, modeq, modeqb, off, offb |
+
+The phase lines leave nonoverlap on its right edge, drop in a column each to their track under the
+strip and rise to the switches' pins on the lower edge of sc_network, so no phase line comes near
+vg or the op amp. vg sits between vss and vcm in the strap channel, away from out and the mode and
+power-down lines. Every pin runs straight to its own track. A net that rises from the strip takes a
+lower track than one that falls from the row above, and the script stops when straps of two nets
+come closer than the metal spacing. The op amp is read with whatever outline it has. It moves right
+only if its first pin would fall over nonoverlap, and bias_dist moves past the supply and vbpx risers
+of sc_network only if one of its pins would land on them.
+
+| pin | edge | metal |
+|---|---|---|
+| vdd, vss | left and right | Metal4 |
+| out | right | Metal4 |
+| clk, mode, rst, pd | left | Metal2 |
+| vin, vref, vcm | bottom | Metal3 |
+| ibias | top | Metal3 |
+
+The macro's LVS schematic (`build/netlist/sc_integrator.spice`) is the top level without its xwires
+line, because the drawn straps replace the estimated loads. Magic writes the LEF abstract
+(`build/lef/sc_integrator.lef`). `signoff/sc_integrator_macro.toml` (configuration
+sc_integrator_macro, kind analog) runs DRC, LVS, extraction and the LEF check on the whole macro
+and row settle_fast at tt on its extraction.
+
+The plan gives the macro 30,000 um2. Around an op amp of 150 x 100 um the placement measures
+206.9 x 160.0 um (33,093 um2), so the area goal stays open in `signoff/pending`, and there is no
+room for a supply ring.
 
 ## Mode changes
 
