@@ -491,7 +491,7 @@ Every block is drawn, and each one's area is the ``area_um2`` figure of its own 
      - area (um2)
      - budget (um2)
    * - ota
-     - 33,309
+     - 11,669
      - 15,000
    * - sc_network
      - 5,886
@@ -503,8 +503,7 @@ Every block is drawn, and each one's area is the ``area_um2`` figure of its own 
      - 948
      - 1,500
 
-The ota keeps its first drawing until it is compacted. The other three cells are within their
-budgets.
+Every cell is within its budget.
 
 .. image:: ota_layout.png
 

@@ -224,7 +224,7 @@ run is named.
      - moderate
      - ``layout/lu_b.py`` measures the largest distance from any point of
        N+ Activ in PWell to the nearest pSD-PWell tie, with the kit deck's
-       own derivations of both. The drawn ota reads 10.9 um against 20 um.
+       own derivations of both. The drawn ota reads 10.6 um against 20 um.
        The wide-line spacing rules run in the kit's deck as written, so
        there is no script of our own for them.
      - ``make test`` (``tests/test_lu_b.py``: the drawn ota, a 25 um strip
@@ -314,11 +314,11 @@ extracted ota unless another source is named.
      - The macro misses 30,000 um2 with a supply ring.
      - moderate
      - A per-block area table in the plan. As drawn, sc_network is 5,886 um2 (budget 6,000),
-       bias_dist 2,186 um2 (2,500) and nonoverlap 948 um2 (1,500). The ota is 33,309 um2
-       against 15,000 until it is compacted.
+       bias_dist 2,186 um2 (2,500), nonoverlap 948 um2 (1,500) and the ota 11,669 um2
+       (15,000).
      - the area figure of each cell's configuration (``signoff/sc_network.toml``,
-       ``signoff/nonoverlap.toml`` and ``signoff/bias_dist.toml`` hold it to the table as a
-       goal); the macro is not drawn yet
+       ``signoff/nonoverlap.toml``, ``signoff/bias_dist.toml`` and ``signoff/ota.toml`` hold it
+       to the table as a goal); the macro is not drawn yet
    * - R29
      - The first fast transfer after a mode change read 0.139 % at tt. The cause is a charge
        of about 3 fC that the input pair's gate moves onto Cint as the tail node moves 80 mV

@@ -631,3 +631,23 @@ the kit's PCell library with "No such file or directory: /tmp/via_stack_code_pre
 writes each preprocessed PCell module to one fixed name in the temporary folder and deletes it once
 loaded, and the three fault builds ran KLayout at the same moment. Every KLayout run of the
 Makefile now has a temporary folder of its own under ``build/tmp``.
+
+Phase margin spent by the compacted ota
+---------------------------------------
+
+The first compaction of the ota (8,754 um2) put the Miller capacitors over the sinks and the
+Miller resistors at the top of the right column, and laid the gp, gn, hp and hn tracks side by
+side at 0.65 um pitch. The loop bench at ff_hot read 49.3 deg (fast mode, hold) and 50.1 deg
+(low power) against 51.9 and 52.8 deg on the first drawing. We took the extracted capacitances
+out of the merged netlist in groups, and put the first drawing's in their place net by net, with
+the same bench. The couplings of gp, gn, hp and hn to one another and to their neighbours cost
+the most, then the fold nodes, out, vbp and the Miller branch nodes.
+
+A Metal4 plate on vss under the capacitors kept out off the sinks but loaded out with 94 fF,
+which alone cost 0.65 deg. The capacitors now stand over bare field left of the sinks, with the
+resistors under them, so that the gp, gn and branch-node trunks end near the middle of the
+channel. The g and h tracks never lie beside each other, the gate buses have a pitch of 0.8 um,
+the lower rows are aligned to their top for short gate poly, the tail and the pair sit at the
+bottom next to the port pins, and the floating sources stand in ABBA pairs. On the cell as
+committed (11,669 um2) the loop bench reads 52.0 deg in fast mode and 52.7 deg in low power at
+ff_hot.

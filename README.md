@@ -101,10 +101,11 @@ The same run printed these figures, which no row holds.
 
 The drawn ota is signed off on its own by `signoff run signoff/ota.toml` (configuration ota, kind
 analog), which ends SIGNOFF PASS: DRC in the kit's deck with no error, an LVS match, the extraction,
-and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.2 dB at tt, 113.3 / 118.5 dB at
-ss_hot, 144.4 / 105.9 dB at ff_cold, fast / low power, against at least 75 dB). Its area
-(`ota.area_um2`) is 33,309 um2. The other cells' configurations (sc_network, bias_dist and
-nonoverlap) end SIGNOFF PASS as well. Their rows, from their own sign-off runs:
+and its DC gain at out = 1.2 V from `benches/ota_gain.sp` (116.6 / 126.0 dB at tt, 113.3 / 118.4 dB at
+ss_hot, 144.4 / 105.8 dB at ff_cold, fast / low power, against at least 75 dB). Its area
+(`ota.area_um2`) is 11,669 um2, within the goal of 15,000 um2. The other cells' configurations
+(sc_network, bias_dist and nonoverlap) end SIGNOFF PASS as well. Their rows, from their own
+sign-off runs:
 
 | configuration, row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -203,35 +204,47 @@ are still written by `xschem/op_amp.py` from its device tables. The levels above
 ![drawn ota](doc/ota_layout.png)
 
 `layout/ota.py` draws fc_stage, ab_output and miller_net as one cell, ota, with the kit's SG13_dev
-PCells in KLayout batch mode. Transistors stand in rows, each with its own tap strip, Metal2 tracks
-for source and drain, and Metal1 gate buses above it. Each net has one vertical Metal3 trunk in the
-channel left of the rows, where its port or probe label sits, and the Miller network lies left of the
-channel. From the bottom up:
+PCells in KLayout batch mode. The cell is 190.6 x 61.2 um (11,669 um2). Transistors stand in two
+columns of rows, with one vertical Metal3 trunk for each net in the channel between them. Facing
+rows share a band of Metal1 gate buses, and each band has a tap strip under it and over its upper
+row. Sources and drains go to Metal2 tracks, one for each net in a row. The Miller network lies
+left of the sinks, over bare field. From the bottom up:
 
-| rows | devices | drawn as |
-|---|---|---|
-| NWell of their own | tail (fc M1), input pair (fc M2, M3) | pair ABBAABBA, one finger each in one orientation, a dummy at each end |
-| PWell | sinks (fc M10, M11), NMOS cascodes (fc M8, M9) | ABBAABBA in four rows, ABBAAB, two-finger units |
-| PWell | floating NMOS and twin (ab M4, M6), output NMOS (ab M2) with its power-down pull (ab M8), NMOS Miller switches | ABAB... one finger each |
-| NWell | PMOS Miller switches, output PMOS (ab M1) with its power-down pull (ab M7), floating PMOS and twin (ab M3, M5) | ABAB... one finger each |
-| NWell | PMOS cascodes (fc M6, M7), top sources (fc M4, M5) | ABBAABBA, two-finger units |
+| column | band, lower row | band, upper row | drawn as |
+|---|---|---|---|
+| left | tail (fc M1), input pair (fc M2, M3) in an NWell of their own | | pair ABBAABBA, one finger each in one orientation, a dummy at each end, at the channel end of the row |
+| left | sinks (fc M10, M11), four bands | sinks | ABBA and BAAB rows, two-finger units sharing their vss stripes |
+| right | output NMOS (ab M2), its power-down pull (ab M8), NMOS cascodes (fc M8, M9) | floating NMOS and twin (ab M4, M6), NMOS Miller switches | cascodes ABBA in three-finger units, floating sources ABBAABBAAB |
+| right | output PMOS (ab M1), floating PMOS and twin (ab M3, M5), power-down pull (ab M7), PMOS cascodes (fc M6, M7) | top sources (fc M4, M5), PMOS Miller switches | floating sources ABBAABBAAB, cascodes and top sources ABBAABBA in two-finger units |
+| left of the sinks | C3 and C4 with R3 and R4 under C3 | C1 and C2 with R1 and R2 under C1 | each resistor two equal rppd bars in series |
 
-The tail and the pair sit below the sinks so that the fold nodes stay short, and the trunks of gp,
-gn, hp, hn, fg and fh have a supply or bias line on each side. Each Miller resistor is two equal rppd bars in
-series, and each cap_cmim has its own Metal5 bottom plate on out, with its top plate (TopMetal1, the
-first terminal) on the branch node. The two branches are drawn alike. The labels are the ports in
-the schematic's order (vdd vss inp inn out modeq modeqb off offb vbp vbpc vbn vbnc vabp vabn) and the
-inner nets gp, gn, hp, hn, fg and fh that benches and the model probe.
+The devices of a lower row are aligned to its top, so that their gates reach the buses in short
+poly. The tracks of gp and gn never lie beside those of hp and hn. Where a row has room, a vdd or
+vss track lies between the fold nodes or between the two sides, tied to the rail stripes.
+Each cap_cmim has its own Metal5 bottom plate on out and its top plate (TopMetal1, the first
+terminal) on the branch node. The two Miller branches are drawn alike, and every Metal4 line of
+the network runs over the sinks into the channel.
 
-The power-down pulls M7 and M8 stand at the channel end of the output rows. Each drain rises on Metal1
-straight into the gp or gn gate bus of its row, and the gate takes a bus of its own above it. The
-off and offb trunks are short and reuse the columns of inp and inn, whose trunks end at the pair
-row far below. The script stops if two trunks in one column come within 2 um.
+Every port leaves as a Metal3 pin on the bottom edge, at a pitch of at least 1.2 um, which is
+where the macro straps to the ota. The inner nets gp, gn, hp, hn, fg and fh, which benches and the
+model probe, are labelled at the top of their trunks.
+
+| pin | x (um) | pin | x (um) | pin | x (um) |
+|---|---|---|---|---|---|
+| inp | 93.84 | vdd | 103.04 | vbpc | 119.24 |
+| inn | 95.04 | out | 104.24 | vbnc | 121.84 |
+| vbp | 96.24 | off | 106.84 | vabp | 124.44 |
+| vbn | 98.84 | offb | 109.44 | vabn | 127.04 |
+| vss | 101.74 | modeq | 112.04 | modeqb | 129.64 |
+
+The pins are 0.4 um wide (vdd and vss 1.0 um) and 0.4 um high, from y = 0. Lines from the two
+columns reach the channel on Metal1, Metal2 and Metal4, so the script checks every line against
+the ones drawn before it and stops where two nets would meet.
 
 The kit's LU.b check flags an N+ transistor only where it touches no 20 um zone around a tie, so
 `layout/lu_b.py` measures the rule as written: the largest distance from any point of N+ Activ in
 PWell to the nearest pSD-PWell tie, with the kit deck's derivations of both. Against 20 um the ota
-reads 10.9 um, sc_network 2.1 um, bias_dist 4.7 um and nonoverlap 1.1 um, and `make test` fails on a
+reads 10.6 um, sc_network 2.1 um, bias_dist 4.7 um and nonoverlap 1.1 um, and `make test` fails on a
 violation in any drawn cell. The wide-line spacing rules (M1.e, M1.f,
 Mn.e, Mn.f, TM2.bR) run in the kit's deck as written, so the project has no check of its own for
 them. That stands under its own key, wide_line_rules, in `signoff/pending`.
@@ -392,9 +405,22 @@ Every row of the specification is built and met, and so is every row of our own.
 wide-line spacing rules run in signoff's DRC as written, with no check of ours beside them.
 
 Every cell is drawn, but the integrator is not one macro yet. The four cells are joined in
-`spice/sc_integrator.spice` with estimated strap loads, the ota keeps its first drawing of
-33,309 um2 against a budget of 15,000 um2, and the op amp's three leaves are still written by
-`xschem/op_amp.py`.
+`spice/sc_integrator.spice` with estimated strap loads, and the op amp's three leaves are still
+written by `xschem/op_amp.py`.
+
+The integrator's rows in Results were made on the first drawing of the ota (33,309 um2). On the
+compacted ota only the benches below have been run again (`signoff sim`, configuration
+sc_integrator, merged extractions), and the whole sign-off run is still to be made on it.
+
+| row (bench.figure) | corner | compacted ota | first drawing |
+|---|---|---|---|
+| pm_fast (loop.pm_fast_deg) | ff_hot | 52.0 | 51.9 |
+| pm_lp (loop.pm_lp_deg) | ff_hot | 52.7 | 52.8 |
+| settle_fast (settle_fast.err_pct) | tt | 0.0003 | 0.0001 |
+| settle_fast (settle_fast.err_pct) | ss_hot | 0.0007 | 0.0001 |
+| 0.1 % settling, fast (settle_fast.tsettle_ns) | tt | 183 ns | 182 ns |
+| 0.1 % settling, fast (settle_fast.tsettle_ns) | ss_hot | 229 ns | 228 ns |
+| idd_fast (settle_fast.idd_ua) | tt | 106.6 uA | 106.6 uA |
 
 The known-answer tests hold listed misses, which do not fail CI:
 
@@ -406,9 +432,9 @@ The known-answer tests hold listed misses, which do not fail CI:
   paper's 2.034 us (+8.2 %, past the 5 % that the other rows meet). At 5 pF successive ring peaks are
   1.1 us apart and the paper's figure falls between them.
 
-Margins to watch: the fast-mode phase margin at ff_hot is 51.9 degrees on the extraction against the
-sweep's 50, and the low-power ring at ff_hot is 0.68 of the band, where the 70 % rule does not
-apply.
+Margins to watch: the fast-mode phase margin at ff_hot is 52.0 degrees on the compacted ota against the
+sweep's 50, and the low-power ring at ff_hot was 0.68 of the band on the first drawing, where the
+70 % rule does not apply.
 
 ## Files
 
