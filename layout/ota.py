@@ -417,7 +417,7 @@ y = band('p', X_B, y + 1.0 + WELL_GAP,
 # Miller network left of the sinks, over bare field so that out couples to nothing below: the
 # two branches one above the other, each large capacitor with its small one to the right and the
 # branch's resistors under it. The resistors are two rppd bars each, in series and joined on
-# Metal1 at their left ends. Every Metal4 line runs right over the sinks into the channel.
+# Metal1 at their left ends. Every Metal4 line runs right over the left column into the channel.
 
 CAP_GAP = 5.5      # large capacitor to small, clear of the large one's tab by TopMetal1 spacing
 CAPS = [(22.31, 'yp', 'out'), (5.72, 'zp', 'out'),     # miller C1, C2

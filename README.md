@@ -223,13 +223,13 @@ poly. The tracks of gp and gn never lie beside those of hp and hn. Where a row h
 vss track lies between the fold nodes or between the two sides, tied to the rail stripes.
 Each cap_cmim has its own Metal5 bottom plate on out and its top plate (TopMetal1, the first
 terminal) on the branch node. The two Miller branches are drawn alike, and every Metal4 line of
-the network runs over the sinks into the channel.
+the network runs right over the left column into the channel.
 
 Every port leaves as a Metal3 pin on the bottom edge, at a pitch of at least 1.2 um, which is
 where the macro straps to the ota. The inner nets gp, gn, hp, hn, fg and fh, which benches and the
 model probe, are labelled at the top of their trunks.
 
-| pin | x (um) | pin | x (um) | pin | x (um) |
+| pin | centre x (um) | pin | centre x (um) | pin | centre x (um) |
 |---|---|---|---|---|---|
 | inp | 93.84 | vdd | 103.04 | vbpc | 119.24 |
 | inn | 95.04 | out | 104.24 | vbnc | 121.84 |
@@ -400,8 +400,8 @@ and no OpenROAD flow.
 
 ## Not met or not built
 
-Every row of the specification is built and met, and so is every row of our own.
-`signoff/pending`, which CI prints, keeps one item of our own, wide_line_rules: the kit deck's
+On the first drawing of the ota every row of the specification is built and met, and so is every
+row of our own. `signoff/pending`, which CI prints, keeps one item of our own, wide_line_rules: the kit deck's
 wide-line spacing rules run in signoff's DRC as written, with no check of ours beside them.
 
 Every cell is drawn, but the integrator is not one macro yet. The four cells are joined in
@@ -410,17 +410,23 @@ written by `xschem/op_amp.py`.
 
 The integrator's rows in Results were made on the first drawing of the ota (33,309 um2). On the
 compacted ota only the benches below have been run again (`signoff sim`, configuration
-sc_integrator, merged extractions), and the whole sign-off run is still to be made on it.
+sc_integrator, merged extractions), and the whole sign-off run is still to be made on it. Each
+cell gives the compacted ota's figure with the first drawing's in parentheses.
 
-| row (bench.figure) | corner | compacted ota | first drawing |
-|---|---|---|---|
-| pm_fast (loop.pm_fast_deg) | ff_hot | 52.0 | 51.9 |
-| pm_lp (loop.pm_lp_deg) | ff_hot | 52.7 | 52.8 |
-| settle_fast (settle_fast.err_pct) | tt | 0.0003 | 0.0001 |
-| settle_fast (settle_fast.err_pct) | ss_hot | 0.0007 | 0.0001 |
-| 0.1 % settling, fast (settle_fast.tsettle_ns) | tt | 183 ns | 182 ns |
-| 0.1 % settling, fast (settle_fast.tsettle_ns) | ss_hot | 229 ns | 228 ns |
-| idd_fast (settle_fast.idd_ua) | tt | 106.6 uA | 106.6 uA |
+| row (bench.figure) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pm_fast (loop.pm_fast_deg) | 62.0 (61.9) | 61.1 (61.0) | 69.7 (69.6) | 61.8 (61.7) | 52.0 (51.9) |
+| pm_lp (loop.pm_lp_deg) | 62.1 (62.2) | 59.9 (59.9) | 68.1 (68.2) | 63.4 (63.5) | 52.7 (52.8) |
+| settle_fast (settle_fast.err_pct) | 0.0003 (0.0001) | 0.0007 (0.0001) | | | |
+| 0.1 % settling, fast (settle_fast.tsettle_ns) | 183 (182) | 229 (228) | | | |
+| idd_fast (settle_fast.idd_ua) | 106.6 (106.6) | | | | |
+| model_fast (model.fast_err_pct) | 3.06 (3.20) | 2.23 (2.38) | 1.37 (2.55) | | |
+| model_lp (model.lp_err_pct) | 0.52 (0.57) | 0.30 (0.27) | 5.08 (5.07) | | |
+
+The planted faults that patch the drawing were also run on the compacted ota, each in a patched
+copy by hand: with `miller_c1_to_vss.patch` pm_lp reads 42.9 deg at tt, and with
+`sinks_low.patch` model_fast reads 27.4 % at ss_cold, so both rows still miss. The signoff fault
+check of the integrator's configuration has not been run on it.
 
 The known-answer tests hold listed misses, which do not fail CI:
 
