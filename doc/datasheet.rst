@@ -493,7 +493,7 @@ drawn too. It is over its budget of 30,000 um2, and would still be with an ota o
      - area (um2)
      - budget (um2)
    * - ota
-     - 33,309
+     - 11,669
      - 15,000
    * - sc_network
      - 5,944
@@ -505,8 +505,7 @@ drawn too. It is over its budget of 30,000 um2, and would still be with an ota o
      - 948
      - 1,500
 
-The ota keeps its first drawing until it is compacted. The other three cells are within their
-budgets.
+Every cell is within its budget.
 
 .. image:: ota_layout.png
 
