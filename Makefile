@@ -43,13 +43,10 @@ build/netlist/ota.spice: $(OTA_LEAVES:%=build/netlist/%.spice) spice/ota.spice
 build/netlist/sc_network.spice: build/netlist/tgate.spice spice/sc_network.spice
 	$(RESTORE) $^ > $@
 
-# The macro's LVS schematic is the top level over the cells' netlists, less its xwires line. The
-# estimated straps of sc_wires stand in for wiring that the macro now draws and Magic extracts, so
-# they would be counted twice, and as ideal capacitors LVS would refuse them. The benches of
-# signoff/sc_integrator.toml still include the top level as written.
+# the macro's LVS schematic: the top level over the cells' netlists
 build/netlist/sc_integrator.spice: build/netlist/ota.spice build/netlist/sc_network.spice \
 		build/netlist/bias_dist.spice build/netlist/nonoverlap.spice spice/sc_integrator.spice
-	$(RESTORE) $^ | sed -e '/^xwires /d' > $@
+	$(RESTORE) $^ > $@
 
 # bias_dist with its .subckt lines back, for the benches of signoff/ota.toml,
 # where it is not a cell
@@ -79,11 +76,18 @@ build/lef/sc_integrator.lef: build/gds/sc_integrator.gds layout/sc_integrator_le
 
 # Magic's extraction of each drawn cell, with its parallel fingers merged, is what the
 # integrator's benches simulate
-reduced: $(DRAWN:%=build/reduced/%.spice)
+reduced: $(DRAWN:%=build/reduced/%.spice) build/reduced/sc_integrator.spice
 
 build/reduced/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml layout/merge_parallel.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice $@
+
+# The macro is extracted through its own configuration, because the integrator's names this file
+# as the macro's netlist.
+build/reduced/sc_integrator.spice: build/gds/sc_integrator.gds build/netlist/sc_integrator.spice \
+		signoff/sc_integrator_macro.toml layout/merge_parallel.py
+	signoff extract signoff/sc_integrator_macro.toml sc_integrator
+	$(PYTHON) layout/merge_parallel.py build/extracted/sc_integrator.spice $@
 
 # committed pictures of the drawn cells
 picture: $(DRAWN:%=doc/%_layout.png) doc/sc_integrator_layout.png

@@ -38,8 +38,6 @@ Rvref vref_src vref 100
 Vvcm vcm_src 0 1.2
 Rvcm vcm_src vcm 100
 
-.include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/sc_integrator.spice
 xdut vdd 0 ibias clk mode rst pd vcm vin vref out sc_integrator
 * next stage
 Cload out 0 2p

@@ -13,8 +13,6 @@ Vvin vin_src 0 2.4
 Vvref vref_src 0 0
 Vvcm vcm_src 0 1.2
 
-.include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/sc_integrator.spice
 
 * one integrator with out near vdd, one with out near vss, each with its own source resistors
 Rclk_high clk_src clk_high 200

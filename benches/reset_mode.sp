@@ -26,8 +26,6 @@ Vvin vin_src 0 2.4
 Vvref vref_src 0 0
 Vvcm vcm_src 0 1.2
 
-.include $ROOT/spice/sc_wires.spice
-.include $ROOT/spice/sc_integrator.spice
 
 Rclk_up clk_up_src clk_up 200
 Rmode_up mode_up_src mode_up 200

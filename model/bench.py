@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 from model import extract, noise, settling  # noqa: E402
 
 FIGURE = re.compile(r'^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$')
+INNER = re.compile(r'\bxdut\.(x\w+)\.(\w+)')
 OSDI = ['psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi', 'mosvar.osdi']
 MODES = {'fast': 1, 'lp': 0}
 STEP_IN = 2.4          # vin - vref in the settle benches
@@ -54,14 +55,37 @@ def setup_text(fast, header, netlist, banks):
     return '\n'.join(lines) + '\n'
 
 
-def run_deck(deck, folder, setup, root=ROOT):
-    """Run benches/DECK.sp in its own folder, with $ROOT as root; return its printed figures."""
+def is_flat(netlist_text, cell='sc_integrator'):
+    """True where the cell holds no instance of another subcircuit of the netlist, as in an
+    extraction."""
+    cells = extract.subcircuits(netlist_text)
+    if cell not in cells:
+        raise extract.ExtractError(f'no subckt {cell}')
+    for words in cells[cell][1]:
+        pins = [word for word in words[1:] if '=' not in word]
+        if words[0].lower().startswith('x') and pins and pins[-1] in cells:
+            return False
+    return True
+
+
+def flat_names(text):
+    """Inner nets of xdut as a flat extraction names them: xdut.xphase.sl becomes xdut.xphase_sl."""
+    previous = None
+    while text != previous:
+        previous, text = text, INNER.sub(r'xdut.\1_\2', text)
+    return text
+
+
+def run_deck(deck, folder, setup, flat=False):
+    """Run benches/DECK.sp in its own folder; return its printed figures."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2/libs.tech/ngspice/osdi'
     init = ['set num_threads=1', 'set ng_nomodcheck'] + [f'osdi {pdk / name}' for name in OSDI]
     (folder / '.spiceinit').write_text('\n'.join(init) + '\n')
     (folder / 'model_setup.spice').write_text(setup)
-    text = (ROOT / 'benches' / f'{deck}.sp').read_text().replace('$ROOT', str(root))
+    text = (ROOT / 'benches' / f'{deck}.sp').read_text()
+    if flat:
+        text = flat_names(text)
     (folder / f'{deck}.sp').write_text(text)
     result = subprocess.run(['ngspice', '-b', f'{deck}.sp'], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -128,7 +152,9 @@ def main():
     folder = Path(setting('SIGNOFF_DIR'))
     header, netlist = setting('SIGNOFF_HEADER'), setting('SIGNOFF_NETLIST')
     temperature = float(setting('SIGNOFF_TEMP')) + 273.15
-    sizes = extract.miller_capacitors(Path(netlist).read_text())
+    netlist_text = Path(netlist).read_text()
+    sizes = extract.miller_capacitors(netlist_text)
+    flat = is_flat(netlist_text)
     banks = extract.miller_banks(sizes)
 
     run_deck('model_network', folder / 'network', setup_text(1, header, netlist, banks))
@@ -138,7 +164,8 @@ def main():
     # two ngspice runs at a time, each on one thread, so that the bench is not the last to end
     setups = {mode: setup_text(fast, header, netlist, banks) for mode, fast in MODES.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {(deck, mode): pool.submit(run_deck, f'model_{deck}', folder / f'{deck}_{mode}', setups[mode])
+        jobs = {(deck, mode): pool.submit(run_deck, f'model_{deck}', folder / f'{deck}_{mode}',
+                                          setups[mode], flat)
                 for deck in ('step', 'ota') for mode in MODES}
         steps = {mode: jobs[('step', mode)].result() for mode in MODES}
         for mode in MODES:

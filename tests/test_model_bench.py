@@ -31,14 +31,6 @@ def setup_text(params, *cases, fast=1):
     return '\n'.join(lines) + '\n' + '\n'.join(case(name) for name in cases)
 
 
-def fake_root(folder, integrator=''):
-    spice = folder / 'spice'
-    spice.mkdir(parents=True)
-    (spice / 'sc_wires.spice').write_text(case('model_wires_empty.cir'))
-    (spice / 'sc_integrator.spice').write_text(integrator or '* no integrator\n')
-    return folder
-
-
 def two_pole(f, A0, f1, f2=None):
     gain = A0 / (1 + 1j * f / f1)
     return gain if f2 is None else gain / (1 + 1j * f / f2)
@@ -326,9 +318,8 @@ class NetworkDeckTest(unittest.TestCase):
 
     def test_network_values(self):
         with tempfile.TemporaryDirectory() as folder:
-            root = fake_root(Path(folder) / 'root')
             setup = setup_text(self.network, 'model_network_ideal.cir', 'model_network_miller.cir')
-            bench.run_deck('model_network', Path(folder) / 'run', setup, root)
+            bench.run_deck('model_network', Path(folder) / 'run', setup)
             values = bench.network_values(Path(folder) / 'run')
 
         # the deck adds 100 ohm on vref and 2 pF on out
@@ -353,9 +344,8 @@ class StepDeckTest(unittest.TestCase):
     def run_step(self, integrator, params, rp2, rp2e):
         params = dict(params, rp2=rp2, rp2e=rp2e)
         with tempfile.TemporaryDirectory() as folder:
-            text = case('model_step_phases.cir') + case(integrator)
-            root = fake_root(Path(folder) / 'root', integrator=text)
-            return bench.run_deck('model_step', Path(folder) / 'run', setup_text(params), root)
+            setup = setup_text(params, 'model_step_phases.cir', integrator)
+            return bench.run_deck('model_step', Path(folder) / 'run', setup)
 
     def test_single_pole_either_phase_later(self):
         # 5 kohm against its own 2 pF plus the deck's 2 pF
@@ -392,13 +382,34 @@ class StepDeckTest(unittest.TestCase):
         self.assertAlmostEqual(figures['ring_ratio'], peak / 1.2e-3, delta=0.03)
 
 
+class FlatNamesTest(unittest.TestCase):
+    hierarchical = ('.subckt sc_integrator vdd out\nxphase vdd sl nonoverlap\nxm1 out sl vdd vdd sg13_hv_nmos\n'
+                    '.ends\n.subckt nonoverlap vdd sl\nr1 vdd sl 1k\n.ends\n')
+    flat = ('.subckt sc_integrator vdd out\nxm1 out xphase_sl vdd vdd sg13_hv_nmos w=1u l=1u\n'
+            'xc1 out xphase_sl cap_cmim w=5u l=5u\n.ends\n')
+
+    def test_extraction_is_flat(self):
+        self.assertTrue(bench.is_flat(self.flat))
+
+    def test_schematic_is_not_flat(self):
+        self.assertFalse(bench.is_flat(self.hierarchical))
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(bench.extract.ExtractError):
+            bench.is_flat('.subckt ota a b\n.ends\n')
+
+    def test_inner_names(self):
+        text = '.ic v(xdut.vg)=1.2 v(xdut.xphase.sl)=0\nsave v(xdut.xnet.xs4.d) v(out)\n'
+        self.assertEqual(bench.flat_names(text),
+                         '.ic v(xdut.vg)=1.2 v(xdut.xphase_sl)=0\nsave v(xdut.xnet_xs4_d) v(out)\n')
+
+
 class BrokenSetupTest(unittest.TestCase):
     def test_missing_subckt_refused(self):
         with tempfile.TemporaryDirectory() as folder:
-            root = fake_root(Path(folder) / 'root')
             with self.assertRaises(bench.BenchError):
                 bench.run_deck('model_network', Path(folder) / 'network',
-                               setup_text(NetworkDeckTest.network), root)
+                               setup_text(NetworkDeckTest.network))
             with self.assertRaises(bench.BenchError):
                 bench.run_deck('model_ota', Path(folder) / 'ota',
                                setup_text(OtaDeckTest.ota, 'model_ota_two_stage.cir'))
