@@ -651,3 +651,28 @@ the lower rows are aligned to their top for short gate poly, the tail and the pa
 bottom next to the port pins, and the floating sources stand in ABBA pairs. On the cell as
 committed (11,669 um2) the loop bench reads 52.0 deg in fast mode and 52.7 deg in low power at
 ff_hot.
+
+The macro over its area budget
+------------------------------
+
+The macro's floorplan stacks two rows: nonoverlap and sc_network over the phase channel, and the op
+amp and bias_dist over the strap channel. The wider row sets the macro's width, so the area depends
+on the op amp's shape as much as on its area. Around the first drawing of the op amp the macro
+measured 247.4 x 237.1 um (58,639 um2), and the same script around a made-up op amp of 150 x 100 um
+with its pins near its left edge measured 233.2 x 160.0 um (37,306 um2), against 30,000 um2. The op
+amp was then compacted into a wide, low cell (190.6 x 61.2 um) with its pins in the middle of its
+bottom edge, so its row is only 20 um taller than the strip and no strap has to turn past
+nonoverlap. The macro now measures 247.5 x 121.3 um (29,990 um2). That leaves 10 um2, so a cell
+that grows must be placed again before it is merged.
+
+S4's charge in the hold on the macro's phase straps
+---------------------------------------------------
+
+The first sign-off run of the integrator on the macro's extraction missed hold_step at ff_cold: out
+moved 0.98 mV (0.082 %) through the hold after a -1.2 V transfer, against 0.023 % with estimated
+straps. The ten phase lines ran side by side in the phase channel, each beside its complement, and
+p2e and p2eb coupled 16 fF along their whole length. A scratch copy of the bench at ff_cold that
+saved the phases showed p2e falling 0.38 ns after p2eb rose (0.21 ns with estimated straps), with
+0.29 ns edges. S4's NMOS then opened alone, and 1.4 fC stayed on Cint. Moving that one coupling to
+ground in the netlist halved the move. p2e and p2eb now take the two ends of the channel, beside p1
+and srb, which are still at that edge.

@@ -81,9 +81,10 @@ MARGIN = 0.6       # channel edge to the first track, gap edge to the first colu
 CELL_GAP = 2.0     # between the op amp and bias_dist
 WIDE = {'vdd': 1.0, 'vss': 1.0}
 
-# phase channel under the strip, from the strip down; the same nets take columns in the gap
-# after nonoverlap, from nonoverlap rightwards
-PHASES = ['p1', 'p1b', 'p1e', 'p1eb', 'p2', 'p2b', 'p2e', 'p2eb', 'sr', 'srb']
+# Phase channel under the strip, from the strip down; the same nets take columns in the gap
+# after nonoverlap, from nonoverlap rightwards. p2e and p2eb open S4 and must not lag one another,
+# so they take the two ends, each beside a line that is still at that edge (p1 and srb).
+PHASES = ['p2e', 'p1', 'p1b', 'p1e', 'p1eb', 'p2', 'p2b', 'sr', 'srb', 'p2eb']
 
 # Strap channel over the strip, from the strip up. vg runs between vss and vcm, far from out and
 # the mode and power-down lines. A net rising from the strip takes a lower track than one
