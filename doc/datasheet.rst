@@ -88,7 +88,7 @@ the input device that follows it (about 3 fC) would land on Cint and read 0.14 %
 transfer after the change. A 24 fF capacitor from ``vg`` to ``vbpx``, a copy of the vbp diode that
 moves the other way by about 1.5 times as much, returns that charge. The integrate bench changes
 the mode both ways at the margin of the rule, and the first transfer after each change reads
-0.028 % at tt and at most 0.076 % (ss_hot) over the five corners with every cell extracted (row
+0.023 % at tt and at most 0.074 % (ff_cold) over the five corners on the extracted macro (row
 mode_step, at most 0.1 %, in the sign-off run of ``signoff/sc_integrator.toml``).
 
 Reset
@@ -136,10 +136,10 @@ Characteristics
 Every row is held at five corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,
 -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C), with the kit's worst-case resistor and
 capacitor corners on the ss and ff corners. The figures come from one run of
-``signoff run signoff/sc_integrator.toml``, in which every cell (ota, sc_network, bias_dist and
-nonoverlap) is simulated from its drawn layout, extracted with capacitance and with parallel fingers
-merged into one device, and the straps between the cells are estimated loads, not those of the
-drawn macro. A merged device draws its width and length errors once, as a multi-finger device of a
+``signoff run signoff/sc_integrator.toml``, in which every bench that instantiates the integrator
+simulates the whole drawn macro, extracted with capacitance and with parallel fingers merged into one
+device, and the loop, offset and noise benches simulate the op amp, sc_network and bias_dist from
+their own extractions. A merged device draws its width and length errors once, as a multi-finger device of a
 schematic does, which sets the offset sigma below. Min and max are over the corners that the
 row names, and typ is tt.
 
@@ -155,22 +155,22 @@ row names, and typ is tt.
      - corners, source
    * - step error, both modes and mode changes (integrate.worst_err_pct)
      - 0.25 %
-     - 0.030
-     - 0.030
-     - 0.076
-     - five, extracted cells
+     - 0.026
+     - 0.026
+     - 0.074
+     - five, extracted macro
    * - settling error at the end of transfer, fast (settle_fast.err_pct)
      - 0.1 %
-     - 0.0000
-     - 0.0001
-     - 0.0001
-     - five, extracted cells
+     - 0.0006
+     - 0.0009
+     - 0.0018
+     - five, extracted macro
    * - settling error at the end of transfer, low power (settle_lp.err_pct)
      - 0.1 %
      - 0.0000
      - 0.0000
      - 0.0001
-     - five, extracted cells
+     - five, extracted macro
    * - DC gain, fast (openloop.a0_fast_db)
      - 75 dB min
      - 107.0
@@ -191,34 +191,34 @@ row names, and typ is tt.
      - ss_hot, extracted cells
    * - phase margin, lower of transfer and hold, fast (loop.pm_fast_deg)
      - 45 deg min
-     - 51.9
-     - 61.9
-     - 69.6
+     - 52.0
+     - 62.0
+     - 69.7
      - five, extracted cells
    * - phase margin, low power (loop.pm_lp_deg)
      - 45 deg min
-     - 52.8
-     - 62.2
-     - 68.2
+     - 52.7
+     - 62.1
+     - 68.1
      - five, extracted cells
    * - input offset, sigma of 30 samples, fast / low power (offset.vos_*_mv)
      - 3 mV max
      -
-     - 1.92 / 1.88
+     - 1.47 / 1.36
      -
      - tt, extracted cells
    * - supply current, fast at 1 MHz (settle_fast.idd_ua)
      - 200 uA max
      -
-     - 106.6
+     - 106.9
      -
-     - tt, extracted cells
+     - tt, extracted macro
    * - supply current, low power at 125 kHz (settle_lp.idd_ua)
      - 45 uA max
      -
      - 19.9
      -
-     - tt, extracted cells
+     - tt, extracted macro
    * - input noise at 10 kHz, fast (noise.vn_10k_nv), an estimate
      - 80 nV/rtHz (stretch)
      -
@@ -227,16 +227,16 @@ row names, and typ is tt.
      - tt, extracted cells
    * - model against transistors on 0.1 % settling time, fast (model.fast_err_pct)
      - 15 % max
-     - 2.38
-     - 3.20
-     - 3.20
-     - tt, ss_hot, ss_cold; model and extracted cells
+     - 0.69
+     - 2.35
+     - 2.35
+     - tt, ss_hot, ss_cold; model, extracted macro and cells
    * - model against transistors, low power (model.lp_err_pct)
      - 15 % max
-     - 0.27
-     - 0.57
-     - 5.07
-     - tt, ss_hot, ss_cold; model and extracted cells
+     - 0.36
+     - 0.36
+     - 5.17
+     - tt, ss_hot, ss_cold; model, extracted macro and cells
 
 The rows of our own for reset, power-down and every clock phase come from the same run.
 
@@ -252,58 +252,58 @@ The rows of our own for reset, power-down and every clock phase come from the sa
      - corners, source
    * - first transfer after each mode change (integrate.mode_step_pct)
      - 0.1 %
-     - 0.004
-     - 0.028
-     - 0.076
-     - five, extracted cells
+     - 0.011
+     - 0.023
+     - 0.074
+     - five, extracted macro
    * - move of out through the hold (integrate.hold_step_pct)
      - 0.05 %
-     - 0.007
-     - 0.007
-     - 0.034
-     - five, extracted cells
+     - 0.010
+     - 0.017
+     - 0.036
+     - five, extracted macro
    * - out after one period of reset, fast / low power (reset_*.settle_mv)
      - 1.2 mV
      - 0.001 / 0.001
      - 0.003 / 0.001
-     - 0.016 / 0.008
-     - five, extracted cells
+     - 0.022 / 0.008
+     - five, extracted macro
    * - charge left on Cint after the release, fast / low power (reset_*.err_mv)
      - 2 mV
-     - 0.017 / 0.018
-     - 0.289 / 0.288
-     - 0.576 / 0.572
-     - five, extracted cells
+     - 0.011 / 0.093
+     - 0.421 / 0.468
+     - 0.758 / 0.812
+     - five, extracted macro
    * - the same, release asked on a mode-change edge (reset_mode.err_mv)
      - 2 mV
-     - 0.018
-     - 0.288
-     - 0.575
-     - five, extracted cells
+     - 0.094
+     - 0.468
+     - 0.812
+     - five, extracted macro
    * - the same, largest of 30 mismatch samples (reset_sample.err_mv)
      - 2 mV
      -
-     - 0.329
+     - 0.449
      -
-     - tt, extracted cells
+     - tt, extracted macro
    * - supply current in power-down, clock running (power_down.idd_pd_ua)
      - 0.1 uA at tt, 1 uA
-     - 0.0006
-     - 0.0009
-     - 0.0150
-     - five, extracted cells
+     - 0.0007
+     - 0.0010
+     - 0.0151
+     - five, extracted macro
    * - ibias pin from vdd in power-down (power_down.ibias_drop_mv)
      - 100 mV
      - 7.2
      - 11.0
      - 19.1
-     - five, extracted cells
+     - five, extracted macro
    * - first two transfers after wake-up, fast / low power (wake_*.err_pct)
      - 0.25 %
-     - 0.010 / 0.009
-     - 0.021 / 0.022
-     - 0.049 / 0.050
-     - five, extracted cells
+     - 0.018 / 0.017
+     - 0.028 / 0.026
+     - 0.045 / 0.046
+     - five, extracted macro
 
 Settling
 --------
@@ -323,14 +323,14 @@ later. The op amp slews for about half of that time in fast mode and two thirds 
      - max
      - transfer window
    * - fast mode (settle_fast.tsettle_ns)
-     - 153 ns
-     - 183 ns
-     - 233 ns
+     - 152 ns
+     - 182 ns
+     - 235 ns
      - 500 ns
    * - low-power mode (settle_lp.tsettle_ns)
      - 746 ns
      - 892 ns
-     - 1114 ns
+     - 1116 ns
      - 4 us
 
 These are the five-corner figures of the same sign-off run. The slowest corner leaves 53 % of the
@@ -482,9 +482,7 @@ Area
 ----
 
 Every block is drawn, and each one's area is the ``area_um2`` figure of its own configuration
-(``signoff run signoff/CELL.toml``). The macro that joins them (``layout/sc_integrator.py``) is
-drawn too. It is over its budget of 30,000 um2, and would still be with an ota of 150 x 100 um
-(33,093 um2).
+(``signoff run signoff/CELL.toml``). The macro that joins them is described below.
 
 .. list-table::
    :header-rows: 1
@@ -514,3 +512,99 @@ Every cell is within its budget.
 .. image:: bias_dist_layout.png
 
 .. image:: nonoverlap_layout.png
+
+Macro
+-----
+
+The integrator is delivered as one macro, ``sc_integrator``, of 247.46 x 121.29 um (29,990 um2
+against a budget of 30,000 um2, figure ``sc_integrator.area_um2`` of
+``signoff run signoff/sc_integrator_macro.toml``). ``layout/sc_integrator.py`` places the four cells
+and joins them with straight Metal3 and Metal4 straps. nonoverlap and sc_network stand side by side
+at the bottom over the channel of the phase lines, and the op amp and bias_dist share the row above,
+so no phase line passes near ``vg`` or the input pair. ``make`` writes the LEF abstract
+(``build/lef/sc_integrator.lef``) from the GDS with Magic, and ``xschem/sc_integrator.sym`` is the
+symbol for a chip's schematic, with the pins in the order of the top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - metal
+     - position (um from the lower-left corner)
+   * - vdd
+     - left and right
+     - Metal4
+     - y 51.16 to 52.16
+   * - vss
+     - left and right
+     - Metal4
+     - y 48.66 to 49.66
+   * - out
+     - right
+     - Metal4
+     - y 52.46 to 52.76
+   * - clk
+     - left
+     - Metal2
+     - y 9.15 to 9.35
+   * - mode
+     - left
+     - Metal2
+     - y 18.19 to 18.39
+   * - rst
+     - left
+     - Metal2
+     - y 22.23 to 22.43
+   * - pd
+     - left
+     - Metal2
+     - y 44.29 to 44.49
+   * - vin
+     - bottom
+     - Metal3
+     - x 34.60 to 34.90
+   * - vref
+     - bottom
+     - Metal3
+     - x 68.58 to 68.88
+   * - vcm
+     - bottom
+     - Metal3
+     - x 83.92 to 84.22
+   * - ibias
+     - top
+     - Metal3
+     - x 203.52 to 203.92
+
+The chip's wiring should reach ``vdd`` and ``vss`` from both edges and keep its own lines off
+Metal5 and TopMetal1 over the capacitors (the abstract marks them as obstructions).
+
+Every bench above that instantiates the integrator (integrate, settle, power-down, reset and wake,
+and the model's step) simulates this macro, extracted whole with capacitance by Magic through
+signoff, in the run of ``signoff/sc_integrator.toml``, so the straps between the cells are in each
+of those rows. The loop, open-loop, offset and noise benches simulate the op amp with sc_network and
+bias_dist from their own extractions. The macro's own run,
+``signoff run signoff/sc_integrator_macro.toml``, ends SIGNOFF PASS with the checks below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, the kit's KLayout deck
+     - no errors
+   * - LVS against ``build/netlist/sc_integrator.spice``
+     - match, 11 ports in the order of the top level
+   * - extraction, capacitance only
+     - 1,989 fF of wiring (``sc_integrator.wiring_fF``)
+   * - LEF abstract
+     - 247.46 x 121.29 um, every pin on its net's metal, all metal under a pin or obstruction
+   * - settle_fast at tt on the extraction
+     - 0.0008 % (at most 0.1 %)
+   * - area goal
+     - 29,990 um2 (at most 30,000 um2)
+   * - planted slip: p1e and p2e swapped where they leave nonoverlap
+     - caught by LVS
+
+.. image:: sc_integrator_layout.png

@@ -318,7 +318,8 @@ extracted ota unless another source is named.
        (15,000).
      - the area figure of each cell's configuration (``signoff/sc_network.toml``,
        ``signoff/nonoverlap.toml``, ``signoff/bias_dist.toml`` and ``signoff/ota.toml`` hold it
-       to the table as a goal); the macro is not drawn yet
+       to the table as a goal), and of the macro's (``signoff/sc_integrator_macro.toml``, 29,990
+       um2 against 30,000 with no supply ring)
    * - R29
      - The first fast transfer after a mode change read 0.139 % at tt. The cause is a charge
        of about 3 fC that the input pair's gate moves onto Cint as the tail node moves 80 mV
