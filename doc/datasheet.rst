@@ -119,9 +119,12 @@ Wake-up
 When ``pd`` falls, the bias lines charge from the reference, which takes about 1.2 us for vbn
 and several microseconds for the cascode lines in low power. The IP enforces the wait itself.
 After ``pd`` falls, the reset latch ignores ``rst`` for 4 p1 edges in fast mode and 2 in low
-power, so reset is released on the fifth or the third p1 edge. That is between 4 and 5 us after
-``pd`` falls in fast mode, and between 16 and 24 us in low power. ``rst`` may be low the whole
-time. The first transfer after the release belongs to the new conversion, as after a reset.
+power, so reset is released on the fifth or the third p1 edge. If ``clk`` is high as ``pd`` falls,
+a p1 starts at once and counts as the first of these edges. Reset is therefore released 3.5 to 4.5
+clock periods after ``pd`` falls in fast mode (3.5 to 4.5 us) and 1.5 to 2.5 periods in low power
+(12 to 20 us), at 50 % duty: latest when ``pd`` falls just after a falling ``clk`` edge, earliest
+when it falls just before one. ``rst`` may be low the whole time. The first transfer after the
+release belongs to the new conversion, as after a reset.
 
 .. figure:: sequence_tt.png
 

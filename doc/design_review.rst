@@ -281,9 +281,10 @@ extracted ota unless another source is named.
        mode and 2 in low power (the busy multiplexer of ``nonoverlap`` taps stage 4 or stage 2
        of the wake count). With the fast count at 2 the first transfers read 50 %
        at ss_cold, at 3 they read 0.027 % at ss_cold and 0.10 % at ff_hot, so 4 keeps one
-       edge of margin. The low-power count gives at least 16 us.
+       edge of margin. The low-power count gives at least 1.5 clock periods (12 us).
      - wake_fast and wake_lp benches (rows wake_err_fast, wake_err_lp) with ``rst`` low
-       throughout; the planted ``tests/faults/wake_count_fast_tap.patch``
+       throughout and ``pd`` falling while ``clk`` is low; the planted
+       ``tests/faults/wake_count_fast_tap.patch``
    * - R25
      - Steering the bench current to a rail fails idd_pd: to vss it takes 5 uA from vdd, to
        vdd it leaves the reference diode on.
@@ -346,3 +347,9 @@ extracted ota unless another source is named.
        leaves -0.115 mV at ss_hot and -0.218 mV at ff_hot.
      - reset_fast at five corners (row reset_err_fast); ``doc/failures.rst``, "Top plate above
        vdd after the reset release"
+   * - R32
+     - Wake-up time stated for ``pd`` falling while ``clk`` is low alone; with ``clk`` high an
+       immediate p1 is the first wake edge.
+     - minor
+     - Documents state 3.5 to 4.5 periods (fast), 1.5 to 2.5 (low power).
+     - no row holds it

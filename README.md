@@ -370,11 +370,13 @@ stage at every conversion and powers down unused channels. Their rows are our ow
 | `rst` | high | latched with `mode` at the start of p1. While latched, Sr (three tgate units from `vg` to `out`) shorts Cint in both phases. Sr opens at the start of the first p1 that latches `rst` low, and stays closed through a p1 edge that changes the mode. |
 | `pd` | high | at once: the reference path opens (series PMOS, pin pulled to vdd), every bias line goes to its off rail, both output devices are held off and `out` floats, and the clock is gated in the first gate that `clk` drives. The mode latch keeps its state, and the reset latch is set. |
 
-After `pd` falls, the reset latch ignores `rst` for 4 p1 edges in fast mode and 2 in low power, so
-reset is released 4 to 5 us (fast) or 16 to 24 us (low power) after `pd` falls. The counts come from
-the wake bench at ss_cold: with the fast count at 2 the first transfers read 50 %, at 3 they read
-0.027 %, so 4 keeps one edge of margin. `doc/sequence_tt.png` (`make sequence-plot`) shows a reset,
-a power-down and a wake-up in fast mode at tt.
+After `pd` falls, the reset latch ignores `rst` for 4 p1 edges in fast mode and 2 in low power, and
+a p1 that starts at once because `clk` is high as `pd` falls counts as the first of them. Reset is
+therefore released 3.5 to 4.5 clock periods after `pd` falls in fast mode (3.5 to 4.5 us) and 1.5 to
+2.5 periods in low power (12 to 20 us), at the clock's 50 % duty cycle. The counts come from the
+wake bench at ss_cold, in which `pd` falls while `clk` is low: with the fast count at 2 the first
+transfers read 50 %, at 3 they read 0.027 %, so 4 keeps one edge of margin. `doc/sequence_tt.png`
+(`make sequence-plot`) shows a reset, a power-down and a wake-up in fast mode at tt.
 
 Every deck that ties `rst` and `pd` low sets the reset latch open and the wake count full with
 `.ic`. The power-down, reset and wake benches raise `pd` or `rst` in the transient, because with
